@@ -1,0 +1,178 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# slice_post.py -- figures of one slice conversion
+# ==============================================================================
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from model.transfer import code_of_bits, full_scale, ideal_code  # noqa: E402
+from model.waveform import WaveformError, crossings, first_crossing, read_wrdata, value_at  # noqa: E402
+
+T_STOP = 113e-9
+T_SAMPLE = 15e-9
+T_PERIOD = 100e-9
+BEFORE = 10e-12
+SETTLE_STEP = 150e-12
+BIT_NAMES = [f"v(d{bit})" for bit in range(7, -1, -1)]
+NAMES = ["v(samp)", "v(xdut.samp_d)", "v(xdut.clk)", "v(xdut.rdy)", "v(xdut.valid)",
+         "v(xdut.outp)", "v(xdut.outn)", "v(xdut.topp)", "v(xdut.topn)",
+         "v(vrefp)", "v(vrefn)", "v(done)"] + BIT_NAMES
+SAMPLE_NAMES = ["v(samp)", "v(xdut.samp_d)", "v(xdut.topp)", "v(xdut.topn)", "v(vinp)", "v(vinn)"]
+
+
+# ------------------------------------------------------------------------------
+# Measurement
+# ------------------------------------------------------------------------------
+def settling_left(time, value, at, step):
+    """Error still to settle at time at, from three samples step apart.
+
+    The last two changes of a first-order tail shrink by a fixed ratio r, so
+    the error left is the last change times r / (1 - r). Where the samples do
+    not decay (r outside 0..1), the last change itself is returned, which is
+    the larger figure for a slow tail.
+    """
+    early, middle, late = (value_at(time, value, at - index * step) for index in (2, 1, 0))
+    first, last = middle - early, late - middle
+    ratio = last / first if first else 0.0
+    if 0.0 < ratio < 1.0:
+        return -last * ratio / (1.0 - ratio)
+    return last
+
+
+def sample_gain(wave, vdd):
+    """Held differential over input differential, read just before samp_d falls."""
+    time = wave["time"]
+    t_samp = first_crossing(time, wave["v(samp)"], vdd / 2, -1, after=1e-9, what="sampling edge")
+    t_held = first_crossing(time, wave["v(xdut.samp_d)"], vdd / 2, -1, after=t_samp - 1e-9,
+                            what="samp_d fall") - BEFORE
+    held = value_at(time, wave["v(xdut.topp)"], t_held) - value_at(time, wave["v(xdut.topn)"], t_held)
+    applied = value_at(time, wave["v(vinp)"], t_held) - value_at(time, wave["v(vinn)"], t_held)
+    if abs(applied) < 0.05:
+        raise WaveformError(f"the gain run applies {applied:.4f} V, too little to read a gain")
+    return held / applied
+
+
+def measure(wave, vin, vdd, gain=1.0):
+    """Figures of one conversion from its waveforms.
+
+    gain is the sampler's held-over-input gain, so the input-referred full scale
+    is the charge-measured one divided by it.
+    """
+    time = wave["time"]
+    half = vdd / 2
+
+    def edges(name, direction, after=None, before=None):
+        return crossings(time, wave[name], half, direction, after, before)
+
+    def at(name, when):
+        return value_at(time, wave[name], when)
+
+    # sampling edge and conversion time
+    t_samp = first_crossing(time, wave["v(samp)"], half, -1, after=1e-9, what="sampling edge")
+    t_next = t_samp + T_PERIOD - 13e-9
+    t_samp_d = first_crossing(time, wave["v(xdut.samp_d)"], half, -1, after=t_samp - 1e-9,
+                              what="samp_d fall")
+    t_done = first_crossing(time, wave["v(done)"], half, 1, after=t_samp, before=t_next,
+                            what="done within the period")
+
+    # code, read 1 ns after done, every bit at a clean level
+    t_read = t_done + 1e-9
+    bits = []
+    for name in BIT_NAMES:
+        level = at(name, t_read)
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise WaveformError(f"{name} is {level:.3f} V at the read, not a logic level")
+        bits.append(level > half)
+    code = code_of_bits(bits)
+
+    # clock cycles
+    rises = edges("v(xdut.clk)", 1, after=t_samp_d, before=t_done)
+    falls = edges("v(xdut.clk)", -1, after=t_samp_d, before=t_done + 1e-9)
+    ready = edges("v(xdut.rdy)", 1, after=t_samp_d, before=t_done + 1e-9)
+    if rises.size != 8 or falls.size != 8 or ready.size != 8:
+        raise WaveformError(f"{rises.size} clk rises, {falls.size} falls and {ready.size} rdy "
+                            "rises before done, expected 8 of each")
+    if np.any(falls < rises) or np.any(falls[:-1] > rises[1:]) or np.any(ready < falls):
+        raise WaveformError("clk and rdy edges are out of order")
+    evaluation = falls - rises
+
+    # attenuation by charge, comparator in reset
+    t_held = t_samp_d - BEFORE
+    t_step = rises[0] - BEFORE
+    step = at("v(vrefp)", t_held) - at("v(vrefn)", t_step)
+    alpha_p = (at("v(xdut.topp)", t_held) - at("v(xdut.topp)", t_step)) / step
+    alpha_n = (at("v(xdut.topn)", t_held) - at("v(xdut.topn)", t_step)) / step
+    alpha = (alpha_p + alpha_n) / 2
+    fs_charge = full_scale(alpha, at("v(vrefp)", t_held), at("v(vrefn)", t_held))
+    fs = fs_charge / gain
+    ideal = ideal_code(vin, fs)
+    lsb = fs_charge / 256
+    held = at("v(xdut.topp)", t_held) - at("v(xdut.topn)", t_held)
+
+    # DAC settling left at each clk rise after a DAC update
+    diff = wave["v(xdut.topp)"] - wave["v(xdut.topn)"]
+    settle = [settling_left(time, diff, rise - BEFORE, SETTLE_STEP) / lsb for rise in rises]
+
+    # latch output settled ahead of rdy
+    margins = []
+    for rise, strobe in zip(rises, ready):
+        changes = np.concatenate([edges("v(xdut.outp)", 1, rise, strobe),
+                                  edges("v(xdut.outp)", -1, rise, strobe),
+                                  edges("v(xdut.outn)", 1, rise, strobe),
+                                  edges("v(xdut.outn)", -1, rise, strobe)])
+        if changes.size:
+            margins.append(strobe - changes.max())
+
+    figures = {
+        "t_conv_ns": (t_done - t_samp) * 1e9,
+        "code": code,
+        "ideal_code": ideal,
+        "code_error_lsb": abs(code - ideal),
+        "alpha": alpha,
+        "alpha_p": alpha_p,
+        "alpha_n": alpha_n,
+        "fs_charge_vpp": fs_charge,
+        "fs_in_vpp": fs,
+        "sample_gain": gain,
+        "sampled_error_lsb": (held - vin) / lsb,
+        "start_wait_ns": (rises[0] - t_samp) * 1e9,
+        "eval_max_ns": evaluation.max() * 1e9,
+        "dac_settle_max_lsb": float(np.max(np.abs(settle))),
+    }
+    for index, value in enumerate(evaluation):
+        figures[f"eval_d{7 - index}_ns"] = value * 1e9
+    for index, value in enumerate(settle):
+        figures[f"dac_settle_d{7 - index}_lsb"] = value
+    if margins:
+        figures["outp_margin_ns"] = min(margins) * 1e9
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Entry point
+# ------------------------------------------------------------------------------
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vin = float(os.environ["SIGNOFF_VIN"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        gain = sample_gain(read_wrdata(os.path.join(folder, "sample.dat"), SAMPLE_NAMES, T_SAMPLE), vdd)
+        wave = read_wrdata(os.path.join(folder, "slice.dat"), NAMES, T_STOP)
+        figures = measure(wave, vin, vdd, gain)
+    except (KeyError, ValueError) as error:
+        print(f"slice_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if "outp_margin_ns" not in figures:
+        print("note: the SR latch output did not change in any cycle, so no outp margin")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,141 @@
+.. ==============================================================================
+.. design_review.rst -- faults found in the plan and their cover
+.. ==============================================================================
+
+Design review
+=============
+
+The architecture plan was reviewed before design by readers who had no part
+in it, each working concrete cases through it. A second reading of the plan
+and the specification followed. Every fault that held is listed below with its
+severity, the fix that the design carries and the bench or run that covers it.
+Bench names refer to ``signoff/ocoslice.toml``. A cover marked *not built*
+comes with a later part and stands on ``signoff/pending``.
+
+1 First review
+--------------
+
+The table below holds the ten faults of the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Plain-Vt transmission gates are off at mid-scale at ss, -40 C,
+       1.62 V (about 1 Mohm for a 1 um gate), so the sample misses by tens of
+       LSB.
+     - serious
+     - nfet_01v8_lvt and pfet_01v8_lvt gates, the PMOS in its own n-well on
+       the input side.
+     - ``sampler_rv`` at ss_cold (R(v) of the gate), ``sampler`` at every
+       corner (row sampler_settling).
+   * - 2
+     - Tracking distortion of the gate at 4.9 MHz full scale costs SNDR.
+     - serious
+     - Gate sized for f x tau <= 0.36 ns at every corner, checked by
+       ``sampler_rv``. The model takes R(v) from a transistor sine run.
+     - ``sampler_rv`` (f x tau). Sine run and model sndr row: *not built*.
+   * - 3
+     - Regular-Vt PMOS devices have no headroom at 0.58 to 0.65 V common
+       mode at ss_cold, so late bits time out.
+     - serious
+     - pfet_01v8_lvt comparator pair, lvt CDAC drivers with the PMOS well
+       on vrefp.
+     - ``comp_decision`` at ss_cold (1 LSB at 0.64 V), ``slice`` at every
+       corner with the evaluation time of each decision printed.
+   * - 4
+     - An offset target of 3.2 mV and the top-plate budget do not fit with
+       5 fF units; alpha falls under 0.84 at ff_hot.
+     - serious
+     - 2.3 x 2.3 um units (9.9 fF at cap low), alpha measured by charge in
+       every slice run.
+     - ``slice`` (alpha at every corner), ``comp_offset``. Model attenuation
+       row: *not built*.
+   * - 5
+     - Offset drift between the d7 and d0 common modes becomes DNL at code
+       128.
+     - serious
+     - Offset found at 0.3 and 0.65 V common mode from the same seed.
+     - ``comp_offset`` at both common modes. Linearity from the same seeds:
+       *not built* (model).
+   * - 6
+     - The slice transient and the whole CI exceed their time.
+     - serious
+     - One DC point a run; the model's agreement in the same run; batch
+       runs end their control block with ``quit``, because ngspice otherwise
+       repeats the last analysis.
+     - Recorded run times, section 3.
+   * - 7
+     - The comparator-to-register path races rdy, and the logic delay is
+       taken out of the DAC wait.
+     - moderate
+     - rdy after a replica delay in clkgen, DAC wait started by dacgo.
+     - ``slice`` prints the outp margin over rdy and the DAC settling left at
+       each clk rise. Flow constraints: *not built*.
+   * - 8
+     - A delay line that passes clk's fall carries a stale timeout into the
+       next cycle.
+     - moderate
+     - Timeout stages gated by clk, cleared within one stage.
+     - ``clkgen`` at every code, ``clkgen_race``.
+   * - 9
+     - The 0 V point may never exercise the timeout, and a late valid can
+       give two rdy edges or none.
+     - moderate
+     - valid detector above the latch trip level, clk held by a set-dominant
+       latch and rdy derived from clk alone.
+     - ``slice`` at vin = 0 and -0.0013 V, ``comp_decision`` (valid at
+       balance), ``clkgen_race``.
+   * - 10
+     - Alpha taken while the comparator evaluates is several percent off.
+     - moderate
+     - Alpha measured by the top-plate step with the comparator in reset.
+     - ``slice`` (alpha_p, alpha_n).
+
+2 Second review
+---------------
+
+The second reading found four cases. The table below holds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The input-tied n-well of the sampler PMOS couples the moving input
+       into the held top plate through the drain junction.
+     - serious
+     - An always-off dummy PMOS on each top plate with its well on the
+       opposite input, so the coupling is common mode.
+     - Circuit fix in place. Hold feedthrough with a moving input and its
+       share of the SNDR: *not built* (model).
+   * - 12
+     - A valid just after the timeout gives two rdy edges or none.
+     - serious
+     - clk is a set-dominant latch and rdy follows clk alone.
+     - ``clkgen_race`` (valid stepped across the timeout).
+   * - 13
+     - Full scale from the top-plate step omits the sampler's
+       charge-injection gain, so a 1.0 Vpp input can clip.
+     - serious
+     - The slice run first samples a 0.4 V input and measures the held
+       gain. The input-referred full scale is the charge full scale divided
+       by that gain, and must stay at least 1.0 Vpp.
+     - ``slice`` (sample_gain, fs_in_vpp, row sampler_full_scale).
+   * - 14
+     - dacgo may lead the DAC controls, which shortens settling.
+     - moderate
+     - ``slice`` prints the settling left at each clk rise.
+     - ``slice`` (dac_settle_*). Flow constraint and the model's settling
+       from the slice run: *not built*.
