@@ -11,7 +11,7 @@ clkgen testbench
 * ------------------------------------------------------------------------------
 * Parameters
 * ------------------------------------------------------------------------------
-.param code   = 3                            $ timeout code on dly2..dly0
+.param code   = 4                            $ timeout code on dly2..dly0
 .param bit2   = {floor(code/4)}
 .param bit1   = {floor(code/2) - 2*floor(code/4)}
 .param bit0   = {code - 2*floor(code/2)}

@@ -13,7 +13,7 @@
 * ------------------------------------------------------------------------------
 * vin is the row condition (differential, V); the code is the chosen timeout
 .param vin      = 0
-.param code     = 3
+.param code     = 4
 .param tfall    = 12.5n
 .param tperiod  = 100n
 .param tedge    = 100p

@@ -18,6 +18,7 @@ T_SAMPLE = 15e-9
 T_PERIOD = 100e-9
 BEFORE = 10e-12
 SETTLE_STEP = 150e-12
+SETTLE_FLOOR = 0.02
 BIT_NAMES = [f"v(d{bit})" for bit in range(7, -1, -1)]
 NAMES = ["v(samp)", "v(xdut.samp_d)", "v(xdut.clk)", "v(xdut.rdy)", "v(xdut.valid)",
          "v(xdut.outp)", "v(xdut.outn)", "v(xdut.topp)", "v(xdut.topn)",
@@ -28,17 +29,21 @@ SAMPLE_NAMES = ["v(samp)", "v(xdut.samp_d)", "v(xdut.topp)", "v(xdut.topn)", "v(
 # ------------------------------------------------------------------------------
 # Measurement
 # ------------------------------------------------------------------------------
-def settling_left(time, value, at, step):
+def settling_left(time, value, at, step, floor):
     """Error still to settle at time at, from three samples step apart.
 
     The last two changes of a first-order tail shrink by a fixed ratio r, so
     the error left is the last change times r / (1 - r). Where the samples do
-    not decay (r outside 0..1), the last change itself is returned, which is
-    the larger figure for a slow tail.
+    not decay (r outside 0..1), or the first change is under floor, the last
+    change itself is returned. The floor keeps the solver's step-to-step
+    wiggle on a settled plate (a few thousandths of an LSB) from being
+    extrapolated as if it were a slow tail.
     """
     early, middle, late = (value_at(time, value, at - index * step) for index in (2, 1, 0))
     first, last = middle - early, late - middle
-    ratio = last / first if first else 0.0
+    if abs(first) < floor:
+        return last
+    ratio = last / first
     if 0.0 < ratio < 1.0:
         return -last * ratio / (1.0 - ratio)
     return last
@@ -116,7 +121,8 @@ def measure(wave, vin, vdd, gain=1.0):
 
     # DAC settling left at each clk rise after a DAC update
     diff = wave["v(xdut.topp)"] - wave["v(xdut.topn)"]
-    settle = [settling_left(time, diff, rise - BEFORE, SETTLE_STEP) / lsb for rise in rises]
+    settle = [settling_left(time, diff, rise - BEFORE, SETTLE_STEP, SETTLE_FLOOR * lsb) / lsb
+              for rise in rises]
 
     # latch output settled ahead of rdy
     margins = []

@@ -91,7 +91,11 @@ The table below holds the ten faults of the first review.
      - valid detector above the latch trip level, clk held by a set-dominant
        latch and rdy derived from clk alone.
      - ``slice`` at vin = 0 and -0.0013 V, ``comp_decision`` (valid at
-       balance), ``clkgen_race``.
+       balance), ``clkgen`` (cycles that never decide), ``clkgen_race``.
+       In the slice, ngspice's rounding parts a balanced comparator within
+       about 1.7 ns, so at code 4 the first decision at vin = 0 ends on
+       valid, not on the timeout. The timeout path is exercised by the
+       clkgen benches.
    * - 10
      - Alpha taken while the comparator evaluates is several percent off.
      - moderate
@@ -139,3 +143,23 @@ The second reading found four cases. The table below holds them.
      - ``slice`` prints the settling left at each clk rise.
      - ``slice`` (dac_settle_*). Flow constraint and the model's settling
        from the slice run: *not built*.
+
+3 Run times
+-----------
+
+The table below gives the wall time of one slice run (one DC conversion, with
+the sampler gain run before it) while eight runs share the eight cores, from
+``signoff run signoff/ocoslice.toml``. The slice holds 908 MOSFETs, of which
+714 are in the synthesized logic.
+
+========= ================ ===============
+Corner    Mean per run (s) Longest run (s)
+========= ================ ===============
+tt        130              136
+ss_cold   136              143
+ff_hot    121              130
+========= ================ ===============
+
+The whole configuration (36 slice runs, 60 offset runs, 6 noise runs and the
+sampler and clock-generator benches) took 12 minutes 21 seconds of wall time
+on eight cores.

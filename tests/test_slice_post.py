@@ -51,13 +51,13 @@ def test_settling_left_on_an_exponential():
     time = np.linspace(0, 5e-9, 50001)
     tau, start = 0.3e-9, 0.064
     value = 0.5 - start * np.exp(-time / tau)
-    left = settling_left(time, value, 2e-9, 150e-12)
+    left = settling_left(time, value, 2e-9, 150e-12, 1e-6)
     assert left == pytest.approx(-start * np.exp(-2e-9 / tau), rel=0.01)
     # the same tail falling gives the opposite sign
-    assert settling_left(time, 1 - value, 2e-9, 150e-12) == pytest.approx(-left, rel=0.01)
+    assert settling_left(time, 1 - value, 2e-9, 150e-12, 1e-6) == pytest.approx(-left, rel=0.01)
     # twice the time constant leaves much more
     slower = 0.5 - start * np.exp(-time / (2 * tau))
-    assert abs(settling_left(time, slower, 2e-9, 150e-12)) > 10 * abs(left)
+    assert abs(settling_left(time, slower, 2e-9, 150e-12, 1e-6)) > 10 * abs(left)
 
 
 def test_settling_left_on_a_flat_plate_is_zero():
@@ -65,10 +65,16 @@ def test_settling_left_on_a_flat_plate_is_zero():
     assert figures["dac_settle_max_lsb"] == pytest.approx(0.0, abs=0.01)
 
 
+def test_wiggle_under_the_floor_is_not_extrapolated():
+    time = np.linspace(0, 5e-9, 5001)
+    wiggle = 0.5 + 1e-5 * np.sin(2 * np.pi * time / 0.31e-9)
+    assert abs(settling_left(time, wiggle, 2e-9, 150e-12, 1e-4)) < 3e-5
+
+
 def test_settling_left_on_a_ramp_is_the_last_change():
     time = np.linspace(0, 5e-9, 5001)
     ramp = 0.1 * time / 1e-9
-    assert settling_left(time, ramp, 2e-9, 150e-12) == pytest.approx(0.015, rel=0.01)
+    assert settling_left(time, ramp, 2e-9, 150e-12, 1e-6) == pytest.approx(0.015, rel=0.01)
 
 
 # ------------------------------------------------------------------------------

@@ -12,4 +12,4 @@ The DAC wait line in clkgen was sized for 2.0 ns at ss_cold. Its long-channel st
 
 The two capacitors of the DAC wait line grew from 2 x 2 and 3.5 x 3.5 um to 3.8 x 3.8 and 6.2 x 6.2 um, so the wait is sized at ff_hot, where the ratio of wait to DAC time constant is smallest. The start wait, which shares the line, grew with it. The cost is about 1.5 ns a bit at ss_cold, where the conversion still ends well inside 70 ns.
 
-The first measurement of the settling compared the top plates at each clk rise with a prediction from the alpha of the sampling step. That prediction is off by about 2% of each step, because the top-plate parasitic capacitance changes with the common mode, and it read as a constant 1.3 LSB error at every bit. The figure now extrapolates the remaining error from the decay of the last 300 ps before the clk rise.
+The first measurement of the settling compared the top plates at each clk rise with a prediction from the alpha of the sampling step. That prediction is off by about 2% of each step, because the top-plate parasitic capacitance changes with the common mode, and it read as a constant 1.3 LSB error at every bit. The figure now extrapolates the remaining error from the decay of the last 300 ps before the clk rise. Where the plate has already settled, the solver's step-to-step wiggle (a few thousandths of an LSB) gave ratios near one and extrapolated errors of over 1 LSB, so changes under 0.02 LSB are no longer extrapolated.
