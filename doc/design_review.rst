@@ -149,17 +149,17 @@ The second reading found four cases. The table below holds them.
 
 The table below gives the wall time of one slice run (one DC conversion, with
 the sampler gain run before it) while eight runs share the eight cores, from
-``signoff run signoff/ocoslice.toml``. The slice holds 908 MOSFETs, of which
-714 are in the synthesized logic.
+``signoff run signoff/ocoslice.toml`` inside ``.ci/run`` on a clean clone.
+The slice holds 908 MOSFETs, of which 714 are in the synthesized logic.
 
 ========= ================ ===============
 Corner    Mean per run (s) Longest run (s)
 ========= ================ ===============
-tt        130              136
-ss_cold   136              143
-ff_hot    121              130
+tt        109              121
+ss_cold   112              127
+ff_hot    100              106
 ========= ================ ===============
 
-The whole configuration (36 slice runs, 60 offset runs, 6 noise runs and the
-sampler and clock-generator benches) took 12 minutes 21 seconds of wall time
-on eight cores.
+That ``.ci/run`` took 11 minutes 4 seconds of wall time on eight cores, of
+which the specification check (36 slice runs, 60 offset runs, 6 noise runs
+and the sampler and clock-generator benches) took 10 minutes 29 seconds.

@@ -24,17 +24,18 @@ inside the loop. This is one slice without digital calibration.
 
 ## 1 Results
 
-The figures below come from `signoff run signoff/ocoslice.toml`, on
-schematics with estimated wire loads (no block is drawn yet). Each figure
+The figures below come from `signoff run signoff/ocoslice.toml`, run by
+`.ci/run` on a clean clone, on schematics with estimated wire loads (no block
+is drawn yet). Each figure
 is the worst over the twelve DC inputs of the specification at that corner.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Conversion time, sampling edge to done (ns) | 70 | 37.4 | 56.0 | 32.0 |
+| Conversion time, sampling edge to done (ns) | 70 | 37.4 | 56.1 | 32.0 |
 | Code error against the input-referred full scale (LSB) | 1 | 1 | 1 | 1 |
-| Power at 10 MS/s, supply and references (uW) | 400 | 237 | | |
+| Power at 10 MS/s, supply and references (uW) | 400 | 235 | | |
 | Input-referred full scale (Vpp) | 1.0 min | 1.054 | 1.074 | 1.031 |
-| CDAC settling left at a clk rise (LSB) | 0.5 | 0.11 | 0.25 | 0.21 |
+| CDAC settling left at a clk rise (LSB) | 0.5 | 0.11 | 0.01 | 0.21 |
 | Comparator offset sigma, 30 seeds, at 0.3 / 0.65 V (mV) | 4 | 3.79 / 2.81 | | |
 | Comparator input noise, estimate from .noise (mV rms) | 0.8 | 0.15 | 0.27 | 0.21 |
 | Sampler settling error at mid-scale (LSB) | 0.5 | 0.000 | 0.009 | 0.000 |
