@@ -2,7 +2,7 @@
 
 ## 1 What was seen
 
-With inp equal to inn in a transient, the raw outputs rose together to the metastable level and then parted after 0.86 to 1.8 ns of evaluation, after which valid rose. A 5 ns hold at balance was not obtained at any corner (`signoff sim build/dev/comparator.toml comp_decision`, corners tt, ss_cold and ff_hot).
+With inp equal to inn in a transient, the raw outputs rose together to the metastable level and then parted after 0.86 to 1.8 ns of evaluation, after which valid rose. A 5 ns hold at balance was not obtained at any corner (`signoff sim signoff/ocoslice.toml comp_decision`, corners tt, ss_cold and ff_hot).
 
 ## 2 Cause
 

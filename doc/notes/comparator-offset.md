@@ -2,7 +2,7 @@
 
 ## 1 What was seen
 
-The first schematic had a strong tail switch (pfet_01v8, 8/0.15) and plain-Vt cross-coupled PMOS of 4/0.15. Its 30-seed offset at tt was 9.97 mV sigma at 0.3 V common mode and 4.07 mV at 0.65 V (`signoff sim build/dev/comparator.toml comp_offset --corner tt --samples 30`). The input pair alone accounts for about 3.0 mV.
+The first schematic had a strong tail switch (pfet_01v8, 8/0.15) and plain-Vt cross-coupled PMOS of 4/0.15. Its 30-seed offset at tt was 9.97 mV sigma at 0.3 V common mode and 4.07 mV at 0.65 V (`signoff sim signoff/ocoslice.toml comp_offset --corner tt --samples 30`). The input pair alone accounts for about 3.0 mV.
 
 ## 2 Cause
 
