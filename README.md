@@ -26,8 +26,8 @@ inside the loop. This is one slice without digital calibration.
 
 The figures below come from `signoff run signoff/ocoslice.toml`, run by
 `.ci/run` on a clean clone, on schematics with estimated wire loads (no block
-is drawn yet). Each figure
-is the worst over the twelve DC inputs of the specification at that corner.
+is drawn yet). Each figure is the worst over the twelve DC inputs of the
+specification at that corner.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -41,7 +41,9 @@ is the worst over the twelve DC inputs of the specification at that corner.
 | Sampler settling error at mid-scale (LSB) | 0.5 | 0.000 | 0.009 | 0.000 |
 
 Power and offset are stated at the typical corner only, as the specification
-asks.
+asks. The slice has no feedback amplifier and no bias generator (references
+and the sampling pulse come from outside), so no stability or start-up row
+applies.
 
 Rows that are not met yet, and parts of the specification that are not
 built yet (the model, the logic's own bench and flow, the layout and the
