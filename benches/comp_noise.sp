@@ -64,17 +64,18 @@ cload_outn   outn   vss  25f
 cload_valid  valid  vss  10f
 
 * Latch NMOS threshold: the cross-coupled device's size at 0.1 uA per square
-ivtn      vdd_aux  vtn     {0.1u*2/0.15}
-xvtn      vtn      vtn     0  0  sky130_fd_pr__nfet_01v8      w=2   l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58
+ivtn      vdd_aux  vtn     {0.1u*3/0.25}
+xvtn      vtn      vtn     0  0  sky130_fd_pr__nfet_01v8      w=3   l=0.25  ad=0.87  as=0.87  pd=6.58   ps=6.58
 
-* Input stage copy at its integration operating point, same sizes as in the
-* comparator. Gates are driven straight from the noise source: the top plate
+* Input stage copy at its integration operating point: the integrating tail
+* switch and the pair, same sizes as in the comparator (a unit test compares
+* them). Gates are driven straight from the noise source: the top plate
 * is a capacitor, and the bench's 1 kohm stands in for the CDAC's settling only.
 vnp       nz_inp   0       dc {vicm} ac 1
 vnn       nz_inn   0       {vicm}
-xnz_tail  nz_tail  0       vdd_aux  vdd_aux  sky130_fd_pr__pfet_01v8      w=3   l=0.15        ad=0.87  as=0.87  pd=6.58   ps=6.58
-xnz_inp   nz_dn    nz_inp  nz_tail  vdd_aux  sky130_fd_pr__pfet_01v8_lvt  w=52  l=0.5   nf=8  ad=7.54  as=9.43  pd=54.32  ps=67.90
-xnz_inn   nz_dp    nz_inn  nz_tail  vdd_aux  sky130_fd_pr__pfet_01v8_lvt  w=52  l=0.5   nf=8  ad=7.54  as=9.43  pd=54.32  ps=67.90
+xnz_tail  nz_tail  0       vdd_aux  vdd_aux  sky130_fd_pr__pfet_01v8      w=1.5  l=0.3         ad=0.435  as=0.435   pd=3.58   ps=3.58
+xnz_inp   nz_dn    nz_inp  nz_tail  vdd_aux  sky130_fd_pr__pfet_01v8_lvt  w=60   l=0.5   nf=8  ad=8.7    as=10.875  pd=62.32  ps=77.90
+xnz_inn   nz_dp    nz_inn  nz_tail  vdd_aux  sky130_fd_pr__pfet_01v8_lvt  w=60   l=0.5   nf=8  ad=8.7    as=10.875  pd=62.32  ps=77.90
 vnz_dn    nz_dn    nz_d    0
 vnz_dp    nz_dp    nz_d    0
 vnz_d     nz_d     0       {vdrain}

@@ -1,6 +1,6 @@
-comp_offset -- comparator input offset by binary search
+comp_offset -- comparator input offset at both common modes by binary search
 * ==============================================================================
-* comp_offset.sp -- comparator input offset by binary search
+* comp_offset.sp -- comparator offset at both common modes
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -11,13 +11,20 @@ comp_offset -- comparator input offset by binary search
 * ------------------------------------------------------------------------------
 * Parameters
 * ------------------------------------------------------------------------------
-* Input common mode, set per row
+* vicm is the row's common mode; every run searches both ends of the range,
+* so that one seed gives its own drift
 .param vicm     = 0.65
+.param vcm      = 0.65
 .param vid      = 0
-* Clock: reset, then one evaluation
-.param t_rise   = 3n
-.param t_eval   = 2.9n
+.csparam cm_row  = {vicm}
+.csparam cm_low  = 0.3
+.csparam cm_high = 0.65
+* Clock: reset, then one evaluation. The inputs start settled from the
+* operating point, so a short reset is enough.
+.param t_rise   = 0.5n
 .param t_edge   = 100p
+.csparam t_look = {t_rise + 2.9n}
+.csparam t_stop = {t_rise + 3n}
 * CDAC top plate, kit MIM side in um (about 1.4 pF)
 .param top_side = 26.5
 .csparam vhalf  = {vdd/2}
@@ -30,10 +37,10 @@ rsupply  vdd_src  vdd      1
 rground  vss      0        1
 
 * Inputs through the CDAC's source impedance
-vinp_src  inp_src  0       {vicm + vid/2}
+vinp_src  inp_src  0       {vcm + vid/2}
 rinp      inp_src  inp     1k
 xtopp     inp      vss     sky130_fd_pr__cap_mim_m3_1  w={top_side}  l={top_side}
-vinn_src  inn_src  0       {vicm - vid/2}
+vinn_src  inn_src  0       {vcm - vid/2}
 rinn      inn_src  inn     1k
 xtopn     inn      vss     sky130_fd_pr__cap_mim_m3_1  w={top_side}  l={top_side}
 
@@ -56,30 +63,56 @@ cload_valid  valid  vss  10f
 * Control
 * ------------------------------------------------------------------------------
 * Each step starts from the operating point with the inputs settled, resets,
-* and evaluates once. Ten halvings of +-30 mV leave a 0.06 mV bracket.
+* and evaluates once. Ten halvings of +-30 mV leave a 0.06 mV bracket. A step
+* without a decision would steer the search blindly, so every such step is
+* counted and the count is a figure that must stay zero.
 .control
 set num_threads=1
 save outp valid
-set lo = -30m
-set hi = 30m
-repeat 10
-  let mid = ($lo + $hi)/2
-  alterparam vid = $&mid
-  reset
-  tran 5p 6n
-  meas tran vout    find v(outp)  at=5.95n
-  meas tran vvalid  find v(valid) at=5.95n
-  if vvalid < $&vhalf
-    echo "no decision at vid = $&mid"
+let undecided = 0
+let offsets = vector(2)
+let cms = vector(2)
+let cms[0] = cm_low
+let cms[1] = cm_high
+let index = 0
+repeat 2
+  let cm = cms[index]
+  alterparam vcm = $&cm
+  set lo = -30m
+  set hi = 30m
+  repeat 10
+    let mid = ($lo + $hi)/2
+    alterparam vid = $&mid
+    reset
+    tran 5p $&t_stop
+    meas tran vout    find v(outp)  at=$&t_look
+    meas tran vvalid  find v(valid) at=$&t_look
+    if vvalid lt vhalf
+      let undecided = undecided + 1
+    end
+    if vout gt vhalf
+      set hi = "$&mid"
+    else
+      set lo = "$&mid"
+    end
   end
-  if vout > $&vhalf
-    set hi = "$&mid"
-  else
-    set lo = "$&mid"
-  end
+  let offsets[index] = ($lo + $hi)/2*1e3
+  let index = index + 1
 end
-let offset_mv = ($lo + $hi)/2*1e3
+
+let offset_low_mv  = offsets[0]
+let offset_high_mv = offsets[1]
+let drift_mv       = offset_high_mv - offset_low_mv
+if cm_row lt (cm_low + cm_high)/2
+  let offset_mv = offset_low_mv
+else
+  let offset_mv = offset_high_mv
+end
 echo "offset_mv = $&offset_mv"
+echo "offset_low_mv = $&offset_low_mv"
+echo "offset_high_mv = $&offset_high_mv"
+echo "drift_mv = $&drift_mv"
+echo "undecided_steps = $&undecided"
 
 * batch mode would run the analysis a second time after this block
 quit

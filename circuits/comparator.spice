@@ -14,23 +14,40 @@ xckn   clkb  clk   vss   vss   sky130_fd_pr__nfet_01v8      w=1.5   l=0.15  ad=0
 * ------------------------------------------------------------------------------
 * StrongArm
 * ------------------------------------------------------------------------------
-* Tail switch: limits the pair's current at low common mode, which sets the
-* latch's share of the offset; 2.0 ns decision at ss_cold
-xtail  tail  clkb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=3     l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+* Tail switches. The weak one alone runs the pair while it integrates, so
+* that the pair stays in saturation longer at 0.3 V common mode; the strong
+* one joins after the delayed clock for a fast regeneration. The latch
+* PMOS threshold mismatch is then divided by about the same integration
+* gain at both ends of the common-mode range (offset drift).
+xtailw tail  clkb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=1.5   l=0.3   ad=0.435  as=0.435  pd=3.58   ps=3.58
+xtails tail  clkd  vdd   vdd   sky130_fd_pr__pfet_01v8      w=3     l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 
-* Input pair: lvt for headroom at 0.65 V CM at ss_cold; area from the offset budget
+* Regeneration delay: four slow inverters, about 0.3 ns at tt
+xdl1p  clkd1 clkb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.5   ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xdl1n  clkd1 clkb  vss   vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xdl2p  clkd2 clkd1 vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.5   ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xdl2n  clkd2 clkd1 vss   vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xdl3p  clkd3 clkd2 vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.5   ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xdl3n  clkd3 clkd2 vss   vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xdl4p  clkd  clkd3 vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.5   ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xdl4n  clkd  clkd3 vss   vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+
+* Input pair: lvt for headroom at 0.65 V CM at ss_cold; area from the offset
+* target of 3.2 mV
 * The inn device drives the rawp side, so rawp wins when inp > inn.
-xinp   dn    inp   tail  vdd   sky130_fd_pr__pfet_01v8_lvt  w=52    l=0.5   nf=8  ad=7.54   as=9.43   pd=54.32  ps=67.90
-xinn   dp    inn   tail  vdd   sky130_fd_pr__pfet_01v8_lvt  w=52    l=0.5   nf=8  ad=7.54   as=9.43   pd=54.32  ps=67.90
+xinp   dn    inp   tail  vdd   sky130_fd_pr__pfet_01v8_lvt  w=60    l=0.5   nf=8  ad=8.7    as=10.875 pd=62.32  ps=77.90
+xinn   dp    inn   tail  vdd   sky130_fd_pr__pfet_01v8_lvt  w=60    l=0.5   nf=8  ad=8.7    as=10.875 pd=62.32  ps=77.90
 
 * Cross-coupled PMOS: lvt so the pair stays saturated when they turn on at
-* 0.3 V common mode; area from their share of the offset
-xcpp   rawp  rawn  dp    vdd   sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.35  ad=2.32   as=2.32   pd=16.58  ps=16.58
-xcpn   rawn  rawp  dn    vdd   sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.35  ad=2.32   as=2.32   pd=16.58  ps=16.58
+* 0.3 V common mode. Their share of the offset is about 0.19 of their
+* threshold step at 0.3 V and 0.12 at 0.65 V, so their area sets the drift.
+xcpp   rawp  rawn  dp    vdd   sky130_fd_pr__pfet_01v8_lvt  w=16    l=0.35  ad=4.64   as=4.64   pd=32.58  ps=32.58
+xcpn   rawn  rawp  dn    vdd   sky130_fd_pr__pfet_01v8_lvt  w=16    l=0.35  ad=4.64   as=4.64   pd=32.58  ps=32.58
 
-* Cross-coupled NMOS
-xcnp   rawp  rawn  vss   vss   sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xcnn   rawn  rawp  vss   vss   sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* Cross-coupled NMOS: L 0.25, because the kit's minimum-length NMOS matches
+* about twice as badly as its area suggests (11.7 mV for 2/0.15)
+xcnp   rawp  rawn  vss   vss   sky130_fd_pr__nfet_01v8      w=3     l=0.25  ad=0.87   as=0.87   pd=6.58   ps=6.58
+xcnn   rawn  rawp  vss   vss   sky130_fd_pr__nfet_01v8      w=3     l=0.25  ad=0.87   as=0.87   pd=6.58   ps=6.58
 
 * Reset switches: 0.7 ns reset at ss_cold
 xrdp   dp    clkb  vss   vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
