@@ -62,21 +62,29 @@ xgob_na     gob     changed gob_a   vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0
 xgob_nb     gob_a   rdy     gob_b   vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
 * DAC wait sized at ff_hot, where it is shortest against the CDAC time
 * constant (0.25 LSB of the MSB step left at clk rise), with the stage below
-xgob_nc     gob_b   start   vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xgob_c      gob     vss                  sky130_fd_pr__cap_mim_m3_1   w=3.8  l=3.8
+xgob_nc     gob_b   start   vss     vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
 
 xgo_p       go      gob     vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xgo_n       go      gob     vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 xwait_p     waitb   go      vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 * DAC wait at ff_hot
-xwait_n     waitb   go      vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xwait_n     waitb   go      wait_r  vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xwait_r     wait_r  vss     vss          sky130_fd_pr__res_high_po_0p35  l=12
 xwait_c     waitb   vss                  sky130_fd_pr__cap_mim_m3_1   w=6.6  l=6.6
 
+* Two inverters square the RC edge at about half the supply, so the wait is
+* close to RC ln 2 at every corner. The NOR's series PMOS alone would read
+* the RC tail far lower at ss and 1.62 V.
+xwsq1_p     wait    waitb   vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xwsq1_n     wait    waitb   vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xwsq2_p     waitsq  wait    vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xwsq2_n     waitsq  wait    vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
 xgod_pa     god_s   gob     vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xgod_pb     go_d    waitb   god_s   vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xgod_pb     go_d    waitsq  god_s   vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xgod_na     go_d    gob     vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xgod_nb     go_d    waitb   vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xgod_nb     go_d    waitsq  vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------------------
 * Evaluation latch
