@@ -2,18 +2,20 @@
 # Makefile -- build, tests and sign-off of the Ocoslice slice
 # ==============================================================================
 
-HD_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-BUILD    = build
-VENV     = $(BUILD)/venv
-PYTHON   = $(VENV)/bin/python
+HD_SPICE       = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+MAGICRC        = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BUILD          = build
+VENV           = $(BUILD)/venv
+PYTHON         = $(VENV)/bin/python
+KLAYOUT_PYTHON = $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 # signoff runs the benches' Python through PATH, so the project's packages come first
 export PATH   := $(abspath $(VENV))/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: all sarlogic test convert signoff clean
+.PHONY: all sarlogic layout plots test convert signoff clean
 
-all: sarlogic
+all: sarlogic layout
 
 # ------------------------------------------------------------------------------
 # Python packages
@@ -35,6 +37,22 @@ $(BUILD)/sarlogic/sar_logic.json: rtl/sar_logic.sv rtl/synth.tcl
 
 $(BUILD)/sarlogic/sar_logic.spice: $(BUILD)/sarlogic/sar_logic.json scripts/netlist_spice.py $(VENV)/ready
 	$(PYTHON) scripts/netlist_spice.py $< --top sar_logic --cells $(HD_SPICE) --output $@
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+layout: $(BUILD)/gds/clkgen.gds
+
+$(BUILD)/gds/clkgen.gds: layout/clkgen.tcl
+	mkdir -p $(@D)
+	CLKGEN_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/gds/clkgen.log 2>&1 \
+	    || { tail -n 20 $(BUILD)/gds/clkgen.log; rm -f $@; exit 1; }
+	@grep '^clkgen:' $(BUILD)/gds/clkgen.log
+
+plots: doc/layout_clkgen.png
+
+doc/layout_clkgen.png: $(BUILD)/gds/clkgen.gds scripts/layout_png.py
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@
 
 # ------------------------------------------------------------------------------
 # Tests and runs
