@@ -180,14 +180,4 @@ xrdyb_nc    rdyb_a  rdy     vss     vss  sky130_fd_pr__nfet_01v8      w=1.26 l=0
 xrdy_p      rdy     rdyb    vdd     vdd  sky130_fd_pr__pfet_01v8      w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58
 xrdy_n      rdy     rdyb    vss     vss  sky130_fd_pr__nfet_01v8      w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-cw_clk      clk     vss     4f
-cw_clkb     clkb    vss     3f
-cw_rdy      rdy     vss     6f
-cw_rdyb     rdyb    vss     2f
-cw_go       go      vss     2f
-cw_samp_d   samp_d  vss     3f
-
 .ends clkgen
