@@ -58,3 +58,33 @@ constant, and leaves at most 0.21 LSB of the MSB step at the next clk rise at
 every corner. The comparator at 1 LSB and 0.64 V common mode decides in
 1.69 ns at ss_cold, 1.15 ns at tt and 1.22 ns at ff_hot, and resets in
 0.22 to 0.25 ns (``signoff sim signoff/ocoslice.toml comp_decision``).
+
+3 Layout
+--------
+
+The cell is drawn by ``layout/clkgen.tcl`` from the kit's device generators.
+An NMOS row and a PMOS row face a metal2 routing channel, each behind its own
+tap strip, and the six MIM capacitors hang below the NMOS row from a metal3
+rail on vss. The cell measures 82.1 um by 30.9 um. The picture is written by
+``make plots``.
+
+.. image:: layout_clkgen.png
+
+The table below compares the extracted cell with the schematic in the bit
+cycle testbench at code 4 (``signoff run signoff/clkgen.toml`` for the layout,
+``signoff sim signoff/clkgen.toml clkgen --schematic`` for the schematic).
+Magic finds 283 fF of wiring capacitance, and both delay lines slow down with
+it, so the bit cycle misses its 8.75 ns row at ss_cold.
+
+=================================== ======= ======= ======= ======= ======= =======
+Figure                              ss_cold         tt              ff_hot
+----------------------------------- --------------- --------------- ---------------
+\                                   schem.  layout  schem.  layout  schem.  layout
+=================================== ======= ======= ======= ======= ======= =======
+Start wait, samp_d to clk (ns)      3.72    5.73    2.36    3.66    1.85    2.83
+DAC wait, dacgo to clk (ns)         3.64    5.85    2.27    3.63    1.75    2.75
+Timeout at code 4 (ns)              3.33    5.37    2.28    3.60    1.96    3.00
+valid to rdy (ns)                   0.86    1.68    0.59    1.08    0.47    0.83
+Bit cycle (ns)                      5.69    9.62    3.59    5.92    2.79    4.49
+First conversion, to done (ns)      49.1    81.7    31.2    51.0    24.7    39.2
+=================================== ======= ======= ======= ======= ======= =======

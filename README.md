@@ -25,9 +25,9 @@ inside the loop. This is one slice without digital calibration.
 ## 1 Results
 
 The figures below come from `signoff run signoff/ocoslice.toml`, run by
-`.ci/run` on a clean clone, on schematics with estimated wire loads (no block
-is drawn yet). Each figure is the worst over the twelve DC inputs of the
-specification at that corner.
+`.ci/run` on a clean clone, on schematics with estimated wire loads, before
+the clock generator was drawn. Each figure is the worst over the twelve DC
+inputs of the specification at that corner.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -67,8 +67,8 @@ ports are listed below.
 ## 3 Use
 
 The project needs these tools on the machine: `signoff` (the sign-off
-command), ngspice, Yosys with read_slang, Python 3 with venv, and the sky130A
-PDK under `$PDK_ROOT`. Python packages are installed by the Makefile into
+command), ngspice, Yosys with read_slang, Magic, Python 3 with venv, the
+klayout module of `$PYTHON_EXE`, and the sky130A PDK under `$PDK_ROOT`. Python packages are installed by the Makefile into
 `build/venv`. Only a `signoff run` whose last line is SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that every failing item is on `signoff/pending`.
 
@@ -77,6 +77,8 @@ The two commands below set up and run on a fresh clone:
     make convert    # the twelve DC conversions at tt, with their codes
     make test       # the unit tests of the measurement and netlist code
 
+`make layout` draws the clock generator with Magic into
+`build/gds/clkgen.gds`, and `make plots` renders its picture into `doc/`.
 `make signoff` runs the whole configuration at every corner, and `.ci/run`
 is the continuous-integration entry.
 
@@ -86,9 +88,10 @@ is the continuous-integration entry.
 |---|---|
 | circuits | one SPICE subcircuit a block, and the slice top |
 | rtl | sar_logic.sv and its Yosys script |
+| layout | Magic scripts of the drawn blocks |
 | benches | ngspice decks, one a row group, and the slice's post-processing |
 | model | the waveform reader and the ideal transfer (the error model comes later) |
-| scripts | the netlist writer for the synthesized logic |
-| signoff | the configuration, the locked limits and the pending list |
+| scripts | the netlist writer for the synthesized logic, and the layout picture |
+| signoff | the configurations, the locked limits and the pending list |
 | doc | design review and design notes |
 | tests | unit tests and their inputs |
