@@ -70,11 +70,11 @@ rail on vss. The cell measures 82.1 um by 30.9 um. The picture is written by
 
 .. image:: layout_clkgen.png
 
-The table below compares the extracted cell with the schematic in the bit
-cycle testbench at code 4 (``signoff run signoff/clkgen.toml`` for the layout,
-``signoff sim signoff/clkgen.toml clkgen --schematic`` for the schematic).
-Magic finds 283 fF of wiring capacitance, and both delay lines slow down with
-it, so the bit cycle misses its 8.75 ns row at ss_cold.
+The table below compares the extracted cell with the schematic in the clkgen
+testbench at code 4 (``signoff sim signoff/ocoslice.toml clkgen``, with and
+without ``--schematic``). Magic finds 283 fF of wiring capacitance, and both
+delay lines slow down with it. The timeout grows by 0.9 to 2.3 ns at every
+code and corner, and every code still gives 8 clk and 8 rdy edges.
 
 =================================== ======= ======= ======= ======= ======= =======
 Figure                              ss_cold         tt              ff_hot
@@ -82,9 +82,14 @@ Figure                              ss_cold         tt              ff_hot
 \                                   schem.  layout  schem.  layout  schem.  layout
 =================================== ======= ======= ======= ======= ======= =======
 Start wait, samp_d to clk (ns)      3.72    5.73    2.36    3.66    1.85    2.83
-DAC wait, dacgo to clk (ns)         3.64    5.85    2.27    3.63    1.75    2.75
-Timeout at code 4 (ns)              3.33    5.37    2.28    3.60    1.96    3.00
-valid to rdy (ns)                   0.86    1.68    0.59    1.08    0.47    0.83
-Bit cycle (ns)                      5.69    9.62    3.59    5.92    2.79    4.49
-First conversion, to done (ns)      49.1    81.7    31.2    51.0    24.7    39.2
+DAC wait, dacgo to clk (ns)         3.64    5.84    2.27    3.63    1.75    2.75
+Timeout at code 4 (ns)              3.33    5.36    2.28    3.60    1.96    3.00
+valid to rdy (ns)                   0.86    1.81    0.59    1.09    0.47    0.80
+Bit cycle (ns)                      5.69    9.12    3.59    5.59    2.79    4.23
+First conversion, to done (ns)      49.1    77.8    31.2    48.6    24.7    37.4
 =================================== ======= ======= ======= ======= ======= =======
+
+The bit cycle row of ``signoff run signoff/clkgen.toml`` reads 9.62 ns at
+ss_cold, 5.92 ns at tt and 4.49 ns at ff_hot against 8.75 ns, so it is
+missed at ss_cold. That configuration also extracts the kit cells that stand
+in for the logic and the comparator, which adds about 0.3 to 0.5 ns.

@@ -23,4 +23,4 @@ The committed layout gives 5.92 ns at tt, 9.62 ns at ss_cold and 4.49 ns at ff_h
 
 ## 4 Still open
 
-By the trend of these runs, the row needs about half of the wiring capacitance that is drawn now, which a single NMOS row, a single PMOS row and one channel between them do not reach. The other way is to size the delay lines against the extracted load (the MIMs of gob, waitb and to3b and the code load, or their pull-down devices). That changes device sizes, so it is a design change and was not made here. The row stands in `signoff/pending` until then. The slice's conversion time at ss_cold moves by the same amount, because every bit pays the longer cycle.
+By the trend of these runs, the row needs about half of the wiring capacitance that is drawn now, which a single NMOS row, a single PMOS row and one channel between them do not reach. The other way is to size the delay lines against the extracted load (the MIMs of gob, waitb and to3b and the code load, or their pull-down devices). That changes device sizes, so it is a design change and was not made here. The row stands in `signoff/pending` until then. The slice pays the longer cycle at every bit. With the extracted cell, `signoff sim signoff/ocoslice.toml slice --corner ss_cold --at vin=0.0` gave a conversion time of 78.4 ns against the specification's 70 ns, where the schematic run had given 56.1 ns at worst.
