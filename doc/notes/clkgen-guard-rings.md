@@ -2,7 +2,7 @@
 
 ## 1 Seen
 
-The first drawing placed every transistor with the generator's own guard ring and abutted the rings, so that neighbors shared a ring side (`layout/clkgen.tcl`, Magic's `drc check` in the script). Magic's full DRC reported 54 errors of the kind "This layer can't abut or partially overlap between subcells", all on shared sides of rings of different heights. With the rings 0.45 um apart the drawing passed, but its rows were 96 um long and the bit cycle at tt was 7.10 ns after extraction, against 3.59 ns on the schematic (`signoff sim signoff/ocoslice.toml clkgen --corner tt`).
+The first drawing placed every transistor with the generator's own guard ring and abutted the rings, so that neighbors shared a ring side (`layout/clkgen.tcl`, Magic's `drc check` in the script). Magic's full DRC reported 54 errors of the kind "This layer can't abut or partially overlap between subcells", all on shared sides of rings of different heights. With the rings 0.45 um apart the drawing passed, but its rows were 96 um long and the bit cycle at tt was 7.10 ns after extraction, against 3.59 ns on the schematic (`signoff sim signoff/clkgen.toml clkgen --corner tt`, with and without `--schematic`).
 
 ## 2 Cause
 
