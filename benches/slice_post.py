@@ -17,6 +17,7 @@ T_STOP = 113e-9
 T_SAMPLE = 15e-9
 T_PERIOD = 100e-9
 BEFORE = 10e-12
+TRACKED = 1e-9
 SETTLE_STEP = 150e-12
 SETTLE_FLOOR = 0.02
 BIT_NAMES = [f"v(d{bit})" for bit in range(7, -1, -1)]
@@ -50,13 +51,19 @@ def settling_left(time, value, at, step, floor):
 
 
 def sample_gain(wave, vdd):
-    """Held differential over input differential, read just before samp_d falls."""
+    """Held differential just before samp_d falls, over the input tracked before the edge.
+
+    The input is read TRACKED ahead of the sampling edge, because the gates'
+    charge kicks the input pins back through the source impedance as they turn
+    off, and the pins have not recovered when the plates are read.
+    """
     time = wave["time"]
     t_samp = first_crossing(time, wave["v(samp)"], vdd / 2, -1, after=1e-9, what="sampling edge")
     t_held = first_crossing(time, wave["v(xdut.samp_d)"], vdd / 2, -1, after=t_samp - 1e-9,
                             what="samp_d fall") - BEFORE
+    t_tracked = t_samp - TRACKED
     held = value_at(time, wave["v(xdut.topp)"], t_held) - value_at(time, wave["v(xdut.topn)"], t_held)
-    applied = value_at(time, wave["v(vinp)"], t_held) - value_at(time, wave["v(vinn)"], t_held)
+    applied = value_at(time, wave["v(vinp)"], t_tracked) - value_at(time, wave["v(vinn)"], t_tracked)
     if abs(applied) < 0.05:
         raise WaveformError(f"the gain run applies {applied:.4f} V, too little to read a gain")
     return held / applied

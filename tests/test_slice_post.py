@@ -168,6 +168,14 @@ def test_sample_gain_from_the_held_plates():
     assert sample_gain(wave, VDD) == pytest.approx(-0.42 / 0.40, rel=1e-3)
 
 
+def test_sample_gain_ignores_kickback_on_the_input_pins():
+    wave = conversion(held=0.42)
+    kick = np.where(wave["time"] > 12.6e-9, 0.006, 0.0)
+    wave["v(vinp)"] = wave["v(samp)"] * 0 + 1.1 - kick
+    wave["v(vinn)"] = wave["v(samp)"] * 0 + 0.7 + kick
+    assert sample_gain(wave, VDD) == pytest.approx(0.42 / 0.40, rel=1e-3)
+
+
 def test_sample_gain_needs_an_input():
     wave = conversion(held=0.0)
     wave["v(vinp)"] = wave["v(samp)"] * 0 + 0.9
