@@ -1,0 +1,33 @@
+# Comparator offset drift between the d7 and d0 common modes
+
+## 1 What was seen
+
+The first comparator (3/0.15 tail switch, 52/0.5 lvt pair, 8/0.35 lvt cross-coupled PMOS, 2/0.15 NMOS) gave an offset drift of 1.36 mV sigma between 0.3 and 0.65 V common mode over 30 seeds, and 1.27 mV over 300. The drift is DNL at the major transitions, so the linearity row cannot hold 99 of 100 instances with it. The design target is 0.4 mV.
+
+## 2 Cause
+
+A 10 mV threshold step on one cross-coupled PMOS moved the input offset by 0.27 to 0.32 of it at 0.3 V and by 0.14 at 0.65 V (tt, nominal devices, bisection). Times the pair's threshold difference (10.89 mV um over the root of 2.8 um², twice) that difference of sensitivities is 1.26 mV, which is the measured drift. The NMOS pair and the reset switches contribute almost nothing.
+
+At 0.3 V the input pair leaves saturation once its drains pass the gate voltage plus its threshold (about 0.85 V at tt), which happens within 0.2 ns of clk, while the cross-coupled PMOS need their drains well above that to conduct. From then on the pair acts as a switch, and a threshold step on a cross-coupled PMOS moves its drain and so its current. At 0.65 V the pair keeps its headroom longer. Tying the PMOS bodies to their sources or to the tail, a plain-Vt cross-coupled pair, a longer pair, an lvt NMOS pair and extra drain capacitance each changed the difference by less than a quarter or made it worse.
+
+Note that the kit's minimum-length NMOS matches worse than its area suggests: 80 instances of a 2/0.15 nfet_01v8 gave a threshold sigma of 11.7 mV against 6.1 mV from the area law, while the lvt PMOS follow it.
+
+## 3 Attempts
+
+The following table lists the attempts, in order. The first three figures of each row come from a 30-seed bisection of the comparator in the circuit of comp_offset.sp at tt, run outside the project with the kit's mismatch models and seeds 1 to 30. The decision time is the 1 LSB decision at 0.64 V at ss_cold (comp_decision.sp circuit).
+
+| Attempt | Offset sigma 0.3 / 0.65 V (mV) | Drift sigma (mV) | Decision (ns) |
+|---|---|---|---|
+| First design | 3.22 / 2.70 | 1.23 | 1.69 |
+| 1: cross-coupled PMOS 16/0.35 | 2.79 / 2.62 | 0.82 | 1.94 |
+| 2: as 1, tail switch 1.5/0.15 | 2.77 / 2.66 | 0.63 | 2.88 |
+| 3: as 1, integrating and regeneration tails | 3.23 / 3.13 | 0.54 | 2.44 |
+| 3, final: pair 60/0.5, NMOS pair 3/0.25 | 3.04 / 2.86 | 0.47 | 2.51 |
+
+Attempt 2 shows that a weaker tail lowers the drift, because the pair integrates longer at a lower current before the PMOS take over. The decision time then misses the clock budget by far. Attempt 3 keeps the weak switch (1.5/0.3) for the integration only and adds a strong one (3/0.15) after four slow inverters, about 0.3 ns at tt, for the regeneration. A self-timed version, whose strong switch waited for both drains to rise, decided too late at ss_cold.
+
+## 4 Result
+
+The final design is attempt 3 with the larger pair and a longer NMOS pair. `signoff sim signoff/ocoslice.toml comp_offset --corner tt --schematic --samples 30 --at vicm=0.65` gives offset sigmas of 2.62 mV at 0.3 V and 2.33 mV at 0.65 V, within the 3.2 mV target, and a drift sigma of 0.556 mV, which misses 0.4 mV. The row comparator_drift stays on the pending list with that figure.
+
+The cost is decision time and energy: the 1 LSB decision at 0.64 V takes 2.51 ns at ss_cold (1.69 ns before), and the slice's power at tt rose from 235 to 264 uW. The clock generator's DAC wait was rebuilt to win the time back (clkgen design notes).
