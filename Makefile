@@ -8,12 +8,13 @@ BUILD          = build
 VENV           = $(BUILD)/venv
 PYTHON         = $(VENV)/bin/python
 KLAYOUT_PYTHON = $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+JOBS           = $(shell nproc)
 
 # signoff runs the benches' Python through PATH, so the project's packages come first
 export PATH   := $(abspath $(VENV))/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: all sarlogic layout plots test convert signoff clean
+.PHONY: all sarlogic layout plots test convert signoff offset-300 slice-mismatch clean
 
 all: sarlogic layout
 
@@ -61,15 +62,28 @@ test: sarlogic
 	$(PYTHON) -m pytest -q tests
 
 # the twelve DC conversions at the typical corner, one line each
-convert: sarlogic
+convert: sarlogic layout
 	signoff sim signoff/ocoslice.toml slice --corner tt | tee $(BUILD)/convert.log
 	@echo
 	@printf '%-10s %6s %6s %8s\n' vin_V code ideal t_conv_ns
 	@sed -n 's/^slice tt vin=\([^:]*\):.*t_conv_ns=\([^,]*\), code=\([0-9]*\), ideal_code=\([0-9]*\).*/\1 \3 \4 \2/p' \
 	    $(BUILD)/convert.log | sort -g | awk '{printf "%-10s %6s %6s %8s\n", $$1, $$2, $$3, $$4}'
 
-signoff: sarlogic
+signoff: sarlogic layout
 	signoff run signoff/ocoslice.toml
+
+# ------------------------------------------------------------------------------
+# Mismatch sweeps, longer than CI
+# ------------------------------------------------------------------------------
+# every run searches both common modes, so one row condition gives the drift
+offset-300: sarlogic layout
+	signoff sim signoff/ocoslice.toml comp_offset --corner tt --samples 300 --at vicm=0.65 \
+	    -j $(JOBS) --out $(BUILD)/offset-300 | tee $(BUILD)/offset-300.log
+
+slice-mismatch: sarlogic layout
+	signoff sim signoff/ocoslice.toml slice --corner tt --samples 10 \
+	    --at vin=-0.387,-0.0013,0.0091,0.316 -j $(JOBS) --out $(BUILD)/slice-mismatch \
+	    | tee $(BUILD)/slice-mismatch.log
 
 clean:
 	rm -rf $(BUILD)
