@@ -28,6 +28,6 @@ Attempt 2 shows that a weaker tail lowers the drift, because the pair integrates
 
 ## 4 Result
 
-The final design is attempt 3 with the larger pair and a longer NMOS pair. `signoff sim signoff/ocoslice.toml comp_offset --corner tt --schematic --samples 30 --at vicm=0.65` gives offset sigmas of 2.62 mV at 0.3 V and 2.33 mV at 0.65 V, within the 3.2 mV target, and a drift sigma of 0.556 mV, which misses 0.4 mV. The row comparator_drift stays on the pending list with that figure.
+The final design is attempt 3 with the larger pair and a longer NMOS pair. `signoff sim signoff/ocoslice.toml comp_offset --corner tt --schematic --samples 30 --at vicm=0.65` gives offset sigmas of 2.62 mV at 0.3 V and 2.33 mV at 0.65 V, within the 3.2 mV target, and a drift sigma of 0.556 mV, which misses 0.4 mV. Over 300 seeds (`make offset-300`, run with `--schematic` before the comparator was drawn) the offset sigmas are 2.64 and 2.51 mV and the drift sigma is 0.431 mV, with no undecided search step. The design's drift therefore lies just above 0.4 mV, and its 30-seed sample reads 29 % high. The row comparator_drift stays on the pending list with both figures.
 
 The cost is decision time and energy: the 1 LSB decision at 0.64 V takes 2.51 ns at ss_cold (1.69 ns before), and the slice's power at tt rose from 235 to 264 uW. The clock generator's DAC wait was rebuilt to win the time back (clkgen design notes).
