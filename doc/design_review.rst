@@ -144,7 +144,104 @@ The second reading found four cases. The table below holds them.
      - ``slice`` (dac_settle_*). Flow constraint and the model's settling
        from the slice run: *not built*.
 
-3 Run times
+3 Third review
+--------------
+
+The third reading ran the landed schematics at crossed corners and under
+mismatch, and checked the plan for the drawn core, the model and the flow.
+The table below holds its cases. Cases 20 to 24 are the faults of the plan's
+second review round. Those marked *not built* come with the model and the
+logic's flow and stand on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The slowest corner is ss at 125 C and 1.62 V, not ss_cold: 61.2 ns
+       a conversion, and the DAC wait, valid detector and timeout were sized
+       at corners that are not the worst.
+     - serious
+     - The DAC wait is a poly resistor into a MIM, squared at half the
+       supply, so it follows the CDAC's nearly corner-independent time
+       constant. The whole crossing sweep is a make target.
+     - ``signoff/crossings.toml`` (conversion and code at ss_hot_low),
+       ``make crossings``.
+   * - 16
+     - Comparator offset drift of 1.36 mV sigma between the d7 and d0 common
+       modes makes DNL at code 128, and about one instance in eight misses
+       0.5 LSB.
+     - serious
+     - A weak tail switch alone while the pair integrates and a delayed
+       strong one for the regeneration, larger cross-coupled PMOS and a
+       longer NMOS pair. Drift 0.43 mV over 300 seeds, target 0.4 mV missed
+       after three attempts (design note on comparator offset drift).
+     - ``comp_offset`` rows comparator_drift (pending),
+       comparator_offset_target; ``make offset-300``.
+   * - 17
+     - The timeout code's legal range came from the timeout against valid,
+       not from conversion errors, although short codes still convert.
+     - moderate
+     - The code is chosen from a table of conversion time and smallest
+       resolved input per code and corner.
+     - ``make timeout-table``, clock generator datasheet.
+   * - 18
+     - Codes at the ends of the range read 1 LSB towards mid-scale.
+     - moderate
+     - The code follows the held charge exactly, so the comparator's
+       evaluating capacitance takes no part. The sampler's held gain falls
+       0.03 to 0.19 % from 0.4 to 0.495 V, and the model takes it per
+       amplitude from a block run.
+     - ``sampler_gain``; design note on the slice's end codes.
+   * - 19
+     - The noise bench simulates a copy of the input stage whose sizes can
+       drift from the comparator, and the offset search carried on after a
+       step without a decision.
+     - moderate
+     - A unit test compares every copied device with the comparator's
+       schematic. Undecided steps are counted and must be zero.
+     - ``tests/test_bench_copies.py``; row comparator_offset_decided.
+   * - 20
+     - A comparator pair four times too wide leaves alpha at 0.85 or more,
+       so a planted fault there would not be caught, and a schematic patch
+       never reaches the drawn comparator.
+     - serious
+     - The fault that moves a model figure goes into a block that stays
+       schematic, sized by a run.
+     - *not built* (model).
+   * - 21
+     - dacgo is a bare flip-flop output while each control passes a loaded
+       gate, so dacgo leads the controls and no constraint can forbid it.
+     - serious
+     - dacgo derived from the control nets or the controls registered.
+     - ``slice`` row dac_settling; flow *not built*.
+   * - 22
+     - The model's agreement with the slice is circular if it takes the
+       full scale from the slice run.
+     - moderate
+     - Every model parameter from block runs; the held gain per amplitude
+       from ``sampler_gain``.
+     - model_agreement, *not built*.
+   * - 23
+     - The added rows push CI past 30 minutes.
+     - moderate
+     - Both common modes in one offset run, the crossing sweep and longer
+       mismatch runs as make targets, three seeds at two inputs for the
+       slice under mismatch.
+     - Recorded CI wall time, section 4.
+   * - 24
+     - A comparator row that probes inner nets voids a layout-fault run.
+     - moderate
+     - rawp, rawn, dp and dn are labelled on metal in the drawn cell, and
+       the cell's own row measures ports only.
+     - ``signoff/comparator.toml`` and its planted latch-load fault.
+
+4 Run times
 -----------
 
 The table below gives the wall time of one slice run (one DC conversion, with
