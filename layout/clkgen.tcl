@@ -3,421 +3,358 @@
 # ==============================================================================
 
 # ------------------------------------------------------------------------------
-# Devices
+# Rows
 # ------------------------------------------------------------------------------
-# One row a line: name, kind (n, p, nlvt, plvt), w and l in um, then the nets
-# on the left diffusion, the gate and the right diffusion. Each list is drawn
-# left to right, NMOS below the routing channel and PMOS above it.
-set nmos {
-    dacgob_n    n     0.42  0.15  dacgob   dacgo    vss
-    chg_na      n     0.42  0.15  changed  dacgo    chg_a
-    chg_nb      n     0.42  0.15  chg_a    seen     vss
-    chg_nc      n     0.42  0.15  changed  dacgob   chg_b
-    chg_nd      n     0.42  0.15  chg_b    seenb    vss
-    seen_in_n   n     0.42  0.15  store    rdyb     dacgo
-    seen_fb_n   n     0.42  0.15  store    rdy      seen
-    seenb_na    n     0.42  0.15  seenb    samp_d   vss
-    seenb_nb    n     0.42  0.15  seenb    store    vss
-    seen_n      n     0.42  0.15  seen     seenb    vss
-    rdyb_na     n     1.26  0.15  rdyb     clkb     rdyb_a
-    rdyb_nb     n     1.26  0.15  rdyb_a   validb   vss
-    rdyb_nc     n     1.26  0.15  rdyb_a   rdy      vss
-    rdy_n       n     3     0.15  rdy      rdyb     vss
-    gob_na      n     0.64  0.15  gob      changed  gob_a
-    gob_nb      n     0.64  0.15  gob_a    rdy      gob_b
-    gob_nc      n     0.42  1     gob_b    start    vss
-    go_n        n     0.42  0.15  go       gob      vss
-    wait_n      n     0.42  0.3   waitb    go       vss
-    god_na      n     0.42  0.15  go_d     gob      vss
-    god_nb      n     0.42  0.15  go_d     waitb    vss
-    start_na    n     0.42  0.15  start    done     vss
-    start_nb    n     0.42  0.15  start    samp_d   vss
-    validb_n    n     0.64  0.15  validb   valid    vss
-    sampb_n     n     0.42  0.15  sampb    samp_d   vss
-    clkb_na     n     1.26  0.15  clkb     sampb    clkb_a
-    clkb_nb     n     1.26  0.15  clkb_a   go_d     vss
-    clkb_nc     n     1.26  0.15  clkb_a   clk      clkb_b
-    clkb_nd     n     1.26  0.15  clkb_b   endb     vss
-    clk_n       n     2     0.15  clk      clkb     vss
-    clkn_n      n     0.42  0.15  clkn     clk      vss
-    endb_na     n     0.64  0.15  endb     valid    vss
-    endb_nb     n     0.64  0.15  endb     timeout  vss
-    to2_na      n     0.42  0.15  to2      clkn     vss
-    to2_nb      n     0.42  0.15  to2      to1b     vss
-    to3_na      n     0.42  0.15  to3b     clk      to3_s
-    to3_nb      n     0.42  0.5   to3_s    to2      vss
-    to4_na      n     0.42  0.15  timeout  clkn     vss
-    to4_nb      n     0.42  0.15  timeout  to3b     vss
-    to1_n       n     0.42  1     to1b     clk      vss
-    dlyb0_n     n     0.42  0.15  dlyb0    dly0     vss
-    dlyb1_n     n     0.42  0.15  dlyb1    dly1     vss
-    dlyb2_n     n     0.42  0.15  dlyb2    dly2     vss
-    sel0_n      nlvt  1     0.15  to1b     dly0     load0
-    sel1_n      nlvt  1     0.15  to1b     dly1     load1
-    sel2_n      nlvt  2     0.15  to1b     dly2     load2
+# Four rows, each an NMOS strip and a PMOS strip facing a band of metal1
+# tracks. Rows alternate in direction so that neighbors share a rail. Per row:
+# origin y, flipped, widest NMOS, widest PMOS, track count.
+array set rows {
+    D {0.0    0  1.0   1.0   8}
+    C {0.0    1  2.5   2.52  7}
+    B {0.0    0  2.0   2.0   7}
+    A {0.0    1  0.84  1.68  9}
 }
 
-set pmos {
-    dacgob_p    p     0.84  0.15  dacgob   dacgo    vdd
-    chg_pa      p     0.84  0.15  chg_s    dacgo    vdd
-    chg_pb      p     0.84  0.15  chg_s    seen     vdd
-    chg_pc      p     0.84  0.15  changed  dacgob   chg_s
-    chg_pd      p     0.84  0.15  changed  seenb    chg_s
-    seen_in_p   p     0.42  0.15  store    rdy      dacgo
-    seen_fb_p   p     0.42  0.15  store    rdyb     seen
-    seenb_pa    p     0.84  0.15  seen_s   samp_d   vdd
-    seenb_pb    p     0.84  0.15  seenb    store    seen_s
-    seen_p      p     0.84  0.15  seen     seenb    vdd
-    rdyb_pa     p     1.26  0.15  rdyb     clkb     vdd
-    rdyb_pb     p     1.26  0.15  rdyb_s   validb   vdd
-    rdyb_pc     p     1.26  0.15  rdyb     rdy      rdyb_s
-    rdy_p       p     6     0.15  rdy      rdyb     vdd
-    gob_pa      p     0.84  0.15  gob      changed  vdd
-    gob_pb      p     0.84  0.15  gob      rdy      vdd
-    gob_pc      p     0.84  0.15  gob      start    vdd
-    go_p        p     0.84  0.15  go       gob      vdd
-    wait_p      p     0.84  0.15  waitb    go       vdd
-    god_pa      p     0.84  0.15  god_s    gob      vdd
-    god_pb      p     0.84  0.15  go_d     waitb    god_s
-    start_pa    p     0.84  0.15  start_s  done     vdd
-    start_pb    p     0.84  0.15  start    samp_d   start_s
-    validb_p    p     1.26  0.15  validb   valid    vdd
-    sampb_p     p     0.84  0.15  sampb    samp_d   vdd
-    clkb_pa     p     1.26  0.15  clkb     sampb    vdd
-    clkb_pb     p     2.52  0.15  clkb     go_d     clkb_s
-    clkb_pc     p     2.52  0.15  clkb_s   clk      vdd
-    clkb_pd     p     2.52  0.15  clkb_s   endb     vdd
-    clk_p       p     4     0.15  clk      clkb     vdd
-    clkn_p      p     0.84  0.15  clkn     clk      vdd
-    endb_pa     p     1.26  0.15  endb_s   valid    vdd
-    endb_pb     p     1.26  0.15  endb     timeout  endb_s
-    to2_pa      p     0.84  0.15  to2_s    clkn     vdd
-    to2_pb      p     0.84  0.15  to2      to1b     to2_s
-    to3_pa      p     0.84  0.15  to3b     clk      vdd
-    to3_pb      p     0.84  0.15  to3b     to2      vdd
-    to4_pa      p     0.84  0.15  to4_s    clkn     vdd
-    to4_pb      p     0.84  0.15  timeout  to3b     to4_s
-    to1_p       p     1     0.15  to1b     clk      vdd
-    dlyb0_p     p     0.42  0.15  dlyb0    dly0     vdd
-    dlyb1_p     p     0.42  0.15  dlyb1    dly1     vdd
-    dlyb2_p     p     0.42  0.15  dlyb2    dly2     vdd
-    sel0_p      plvt  1     0.35  to1b     dlyb0    load0
-    sel1_p      plvt  1     0.35  to1b     dlyb1    load1
-    sel2_p      plvt  2     0.35  to1b     dlyb2    load2
+# Track index of every net in each row's band, counted from the NMOS side.
+# Nets whose spans do not overlap may share a track. A net drawn on two
+# tracks of one row carries a suffix (rdy:2), joined through its metal2 riser.
+array set tracks {
+    D {clkn 0 dly0 0 load2 0 timeout 1 dly1 1 to3b 2 dlyb0 2 to2 3 dly2 3 dlyb1 4
+       clk 5 dlyb2 5 to1b 6 load0 7 load1 7}
+    C {samp_d 0 clkb_a 0 clkn 0 rdyb_a 0 sampb 1 clk 1 valid 2 endb 3 validb 3
+       clkb 4 clkb_s 5 rdyb 5 timeout 6 go_d 6 rdy 6}
+    B {changed 0 wait_r 0 rdy 1 start 2 go 2 waitsq 2 gob 3 go_d 4 waitb 5 wait 6}
+    A {dacgob 0 rdyb 0 dacgo 1 rdy:2 1 done 8 changed 2 rdy 2 chg_s 3 rdyb:2 3
+       start 4 store 4 seen 5 seenb 6 samp_d 7}
 }
 
-# MIM capacitors: name, w and l in um, top plate net (bottom plates on vss)
+# ------------------------------------------------------------------------------
+# Gates
+# ------------------------------------------------------------------------------
+# One diffusion group a line: row, left edge x, then columns from left to
+# right. A diffusion column is {NMOS net, PMOS net}: vss and vdd run to the
+# rail, "" has no contact, and any other net rises into the band. A gate
+# column is {NMOS input, w, l, PMOS input, w, l} with an optional lvt; a
+# width of 0 leaves that side out.
+set groups {
+    D  0.0  {{vss vdd} {clkn 0.42 0.15 clkn 0.84 0.15} {timeout ""}
+             {to3b 0.42 0.15 to3b 0.84 0.15} {vss timeout}}
+    D  2.0  {{to3b to3b} {clk 0.42 0.15 clk 0.84 0.15} {"" vdd} {to2 0.42 0.5 to2 0.84 0.15}
+             {vss to3b}}
+    D  4.35 {{vss to2} {to1b 0.42 0.15 to1b 0.84 0.15} {to2 ""} {clkn 0.42 0.15 clkn 0.84 0.15}
+             {vss vdd} {clk 0.42 1 clk 1 0.15} {to1b to1b}}
+    D  8.1  {{dlyb0 dlyb0} {dly0 0.42 0.15 dly0 0.42 0.15} {vss vdd}
+             {dly1 0.42 0.15 dly1 0.42 0.15} {dlyb1 dlyb1}}
+    D 10.1  {{vss vdd} {dly2 0.42 0.15 dly2 0.42 0.15} {dlyb2 dlyb2}}
+    D 11.45 {{load0 load0} {dly0 1 0.15 dlyb0 1 0.35 lvt} {to1b to1b}
+             {dly2 1 0.15 dlyb2 1 0.35 lvt} {load2 load2} {dly2 1 0.15 dlyb2 1 0.35 lvt} {to1b to1b}
+             {dly1 1 0.15 dlyb1 1 0.35 lvt} {load1 load1}}
+
+    C  0.0  {{vss vdd} {samp_d 0.42 0.15 samp_d 0.84 0.15} {sampb sampb}}
+    C  1.3  {{vss vdd} {valid 0.64 0.15 valid 1.26 0.15} {endb ""}
+             {timeout 0.64 0.15 timeout 1.26 0.15} {vss endb}}
+    C  3.3  {{clkb vdd} {sampb 2.5 0.15 sampb 1.26 0.15} {clkb_a clkb}
+             {go_d 2.5 0.15 go_d 2.52 0.15} {vss clkb_s} {endb 1.26 0.15 endb 2.52 0.15}
+             {"" vdd} {clk 1.26 0.15 clk 2.52 0.15} {clkb_a clkb_s}}
+    C  6.65 {{clk clk} {clkb 1 0.15 clkb 2 0.15} {vss vdd} {clkb 1 0.15 clkb 2 0.15}
+             {clk clk} {clkb 1 0.15 clkb 2 0.15} {vss vdd} {clk 0.42 0.15 clk 0.84 0.15} {clkn clkn}}
+    C 10.0  {{validb validb} {valid 0.64 0.15 valid 2 0.15} {vss vdd}}
+    C 11.3  {{rdyb rdyb} {clkb 1.26 0.15 clkb 1.26 0.15} {rdyb_a vdd}
+             {validb 1.26 0.15 validb 1.26 0.15} {vss ""} {rdy 1.26 0.15 rdy 1.26 0.15}
+             {rdyb_a rdyb}}
+    C 14.0  {{rdy rdy} {rdyb 1 0.15 rdyb 2 0.15} {vss vdd} {rdyb 1 0.15 rdyb 2 0.15}
+             {rdy rdy} {rdyb 1 0.15 rdyb 2 0.15} {vss vdd}}
+
+    B  0.0  {{gob gob} {changed 1.26 0.15 changed 0.84 0.15} {"" vdd}
+             {rdy 1.26 0.15 rdy 0.84 0.15} {"" gob} {start 1.26 0.15 start 0.84 0.15} {vss vdd}}
+    B  3.4  {{go go} {gob 0.84 0.15 gob 2 0.15} {vss vdd} {go 2 0.15 go 2 0.15} {wait_r waitb}}
+    B  6.3  {{wait wait} {waitb 0.42 0.15 waitb 0.84 0.35 lvt} {vss vdd}}
+    B  8.2  {{waitsq waitsq} {wait 0.84 0.15 wait 1.26 0.15} {vss vdd}
+             {gob 0.64 0.15 gob 2 0.15} {go_d ""} {waitsq 0.64 0.15 waitsq 2 0.15} {vss go_d}}
+
+    A  0.0  {{dacgob dacgob} {dacgo 0.84 0.15 dacgo 1.68 0.15} {vss vdd}
+             {done 0.42 0.15 done 0.84 0.15} {start ""} {samp_d 0.42 0.15 samp_d 0.84 0.15}
+             {vss start}}
+    A  4.0  {{vss chg_s} {seen 0.84 0.15 seen 1.68 0.15} {"" vdd}
+             {dacgo 0.84 0.15 dacgo 1.68 0.15} {changed chg_s}
+             {dacgob 0.84 0.15 dacgob 1.68 0.15} {"" changed} {seenb 0.84 0.15 seenb 1.68 0.15}
+             {vss chg_s}}
+    A  8.6  {{dacgo dacgo} {rdyb 0.42 0.15 rdy 0.42 0.15} {store store}
+             {rdy:2 0.42 0.15 rdyb:2 0.42 0.15} {seen seen} {seenb 0.42 0.15 seenb 0.84 0.15}
+             {vss vdd} {samp_d 0.42 0.15 samp_d 0.84 0.15} {seenb ""} {store 0.42 0.15 store 0.84 0.15}
+             {vss seenb}}
+}
+
+# Metal2 risers: x, then the row tracks that they join
+set risers {
+    {-0.1  D vss:r C vss:r A vss:r}
+    {16.8  D vdd:r B vdd:r}
+    {0.4  C samp_d A samp_d}
+    {2.0  A start B start}
+    {2.4  D timeout C timeout}
+    {3.0  A changed B changed}
+    {4.6  B go_d C go_d}
+    {6.0  C clk D clk}
+    {7.9  C clkn D clkn}
+    {9.55 C rdy B rdy A rdy A rdy:2}
+    {10.3  C rdyb A rdyb A rdyb:2}
+}
+
+# MIM capacitors: name, side, lower left corner, then the row track of the top
+# plate, the riser x, the height of its via stack (empty on the track) and
+# the x where the metal4 strap drops onto the plate. The bottom plate meets a
+# vss rail through a via beside the capacitor proper. The bottom plates below
+# row D abut, because separate plates would have to clear each other's
+# capacitor by 1.34 um.
 set mims {
-    gob_c       3.8   3.8   gob
-    wait_c      6.6   6.6   waitb
-    load0_c     2.2   2.2   load0
-    load1_c     3.5   3.5   load1
-    load2_c     5.2   5.2   load2
-    to3_c       2.3   2.3   to3b
+    to3_c   2.3   1.5  -2.6   D to3b   3.0   1.6   3.0
+    load0_c 2.2   5.66 -2.5   D load0 11.7   1.6   7.0
+    load1_c 3.5   9.72 -3.8   D load1 15.2   2.4  12.6
+    load2_c 5.2  15.08 -5.5   D load2 13.5   3.2  17.5
+    wait_c  6.6  12.8  15.42  B waitb 11.3   {}   13.8
 }
+
+# Poly resistor: name, length and x. Its upper head sits on the waitb track
+# and its lower head rises to wait_r.
+set resistor {xwait_r 12 27.0}
 
 set ports {samp_d valid done dacgo dly2 dly1 dly0 clk rdy vdd vss}
 
 array set model {
-    n     sky130_fd_pr__nfet_01v8
-    p     sky130_fd_pr__pfet_01v8
-    nlvt  sky130_fd_pr__nfet_01v8_lvt
-    plvt  sky130_fd_pr__pfet_01v8_lvt
+    n     nfet
+    p     pfet
+    nlvt  nfetlvt
+    plvt  pfetlvt
 }
 
 # ------------------------------------------------------------------------------
 # Drawing rules
 # ------------------------------------------------------------------------------
-# Lengths in um. The channel runs from y = 0 up to y = row_p, with the NMOS
-# row below it and the PMOS row above it, each behind a tap strip.
-set pitch    0.6     ;# metal2 tracks
-set edge     0.45    ;# channel edge to its outer track
-set edge_contact 0.2 ;# metal1 to local interconnect, past the tap strip
-set slot     0.8     ;# metal3 and metal4 jumpers
-set tie_every 8      ;# devices between supply ties of a tap strip
-set mim_gap  1.6
-set rail     0.5     ;# metal3 rail on the MIM bottom plates
+# Lengths in um
+set rail_half    0.24     ;# metal1 rail
+set tap_half     0.205    ;# tap strip under the rail
+set rail_gap     0.475    ;# rail center to the nearest diffusion edge
+set band_edge    0.4      ;# diffusion edge to the nearest track
+set track_pitch  0.4
+set sd_narrow    0.33     ;# diffusion column with its contact inside the strip
+set sd_wide      0.53     ;# column whose strap rises into the band
+set endcap       0.13
 
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
-proc on_grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
 proc internal {value} {
     return [expr {round($value * 200.0)}]
 }
 
-proc set_box {x1 y1 x2 y2} {
-    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
-}
-
 proc draw {layer x1 y1 x2 y2} {
-    set_box $x1 $y1 $x2 $y2
+    box values [internal [expr {min($x1, $x2)}]] [internal [expr {min($y1, $y2)}]] \
+        [internal [expr {max($x1, $x2)}]] [internal [expr {max($y1, $y2)}]]
     paint $layer
 }
 
-proc abutment {instance} {
-    lassign [instance list abutment $instance] x1 y1 x2 y2
-    return [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+# Row geometry in the row's own frame: vss rail at 0, NMOS strip below the
+# band, PMOS strip above it, vdd rail at the top.
+proc row_frame {row} {
+    global rows rail_gap band_edge track_pitch
+    lassign $rows($row) y0 flip wn wp count
+    set n_top [expr {$rail_gap + $wn}]
+    set p_bottom [expr {$n_top + 2 * $band_edge + ($count - 1) * $track_pitch}]
+    set height [expr {$p_bottom + $wp + $rail_gap}]
+    return [list $y0 $flip $n_top $p_bottom $height]
 }
 
-# A pin is a vertical stub from the device into the channel:
-# {net row x_left x_right y}, y taken from the row's channel edge.
-proc add_pin {net row x1 x2 y} {
-    global pins
-    lappend pins [list $net $row [on_grid $x1] [on_grid $x2] $y]
+proc Y {row y} {
+    lassign [row_frame $row] y0 flip
+    return [expr {$flip ? $y0 - $y : $y0 + $y}]
 }
 
-# Devices are drawn without guard rings. The gate contact faces the channel
-# and the diffusion stubs leave from a short jog next to the row, set well
-# away from the gate stub to keep input and output apart. A tie slot joins
-# the tap strip to the supply every few devices. Each device is turned so
-# that a net it shares with a neighbor faces that neighbor, and the two
-# diffusions are then bridged in metal1 with a single stub.
-proc plan_row {row devices} {
-    global plan tie_every bridges pins
-    set y_diffusion [expr {$row eq "n" ? -1.12 : 1.13}]
-    set y_gate      [expr {$row eq "n" ? -0.615 : 0.58}]
-    set y_bridge    [expr {$row eq "n" ? -0.89 : 0.9}]
-    set records {}
-    foreach {name kind w l left gate right} $devices {
-        lappend records [list $name $kind $w $l $left $gate $right]
+proc rdraw {row layer x1 y1 x2 y2} {
+    draw $layer $x1 [Y $row $y1] $x2 [Y $row $y2]
+}
+
+proc track_y {row net} {
+    global tracks band_edge track_pitch
+    lassign [row_frame $row] y0 flip n_top p_bottom height
+    if {$net eq "vss:r"} { return 0.0 }
+    if {$net eq "vdd:r"} { return $height }
+    if {![dict exists $tracks($row) $net]} {
+        error "row $row has no track for $net"
     }
-    set x 0.0
-    set previous ""
-    for {set k 0} {$k < [llength $records]} {incr k} {
-        lassign [lindex $records $k] name kind w l left gate right
-        if {$k % $tie_every == 0} {
-            set x [plan_tie $row $x]
-            set previous ""
-        }
-        set next [lrange [lindex $records [expr {$k + 1}]] 4 6]
-        if {$right eq $previous || ($left in $next && $right ni $next)} {
-            lassign [list $right $left] left right
-        }
-        set gate_half [expr {max(0.145, $l / 2.0 - 0.02)}]
-        set inner [expr {$gate_half + 0.25}]
-        set outer [expr {$gate_half + 0.39}]
-        set strip [expr {$l / 2.0 + 0.03}]
-        set center [expr {$x + $outer + 0.15}]
-        if {$left eq $previous} {
-            lappend bridges [list $row $previous_x [expr {$center - $strip}] $y_diffusion $y_bridge]
+    return [expr {$n_top + $band_edge + [dict get $tracks($row) $net] * $track_pitch}]
+}
+
+proc square {row layer x y half} {
+    rdraw $row $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Local interconnect contact to a track, with the metal1 landing
+proc pickup {row net x} {
+    global pickups
+    set y [track_y $row $net]
+    square $row mcon $x $y 0.085
+    dict lappend pickups "$row $net" $x
+}
+
+proc poly_contact {row net x half_length} {
+    set y [track_y $row $net]
+    set half [expr {max($half_length, 0.135)}]
+    rdraw $row poly [expr {$x - $half}] [expr {$y - 0.165}] [expr {$x + $half}] [expr {$y + 0.165}]
+    square $row pc $x $y 0.085
+    rdraw $row locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    pickup $row $net $x
+    return $y
+}
+
+proc is_gate {column} {
+    return [expr {[llength $column] >= 6}]
+}
+
+# One diffusion group of a row, left edge at x
+proc group {row x columns} {
+    global sd_narrow sd_wide endcap model
+    lassign [row_frame $row] y0 flip n_top p_bottom height
+
+    # column widths and centers
+    set centers {}
+    foreach column $columns {
+        if {[is_gate $column]} {
+            lassign $column n_in n_w n_l p_in p_w p_l
+            set width [expr {max($n_l, $p_l)}]
         } else {
-            lappend bridges [list $row [expr {$center - $outer}] [expr {$center - $strip}] $y_diffusion $y_bridge]
-            add_pin $left $row [expr {$center - $outer}] [expr {$center - $inner}] $y_diffusion
-        }
-        add_pin $gate  $row [expr {$center - 0.07}] [expr {$center + 0.07}] $y_gate
-        add_pin $right $row [expr {$center + $inner}] [expr {$center + $outer}] $y_diffusion
-        lappend bridges [list $row [expr {$center + $strip}] [expr {$center + $outer}] $y_diffusion $y_bridge]
-        set previous $right
-        set previous_x [expr {$center + $strip}]
-        lappend plan [list $row $name $kind $w $l $center]
-        set x [expr {$center + $outer + 0.15}]
-    }
-    return [plan_tie $row $x]
-}
-
-# A net left with a single stub joins nothing in the channel
-proc drop_lone_pins {keep} {
-    global pins
-    set count [dict create]
-    foreach p $pins {
-        dict incr count [lindex $p 0]
-    }
-    set kept {}
-    foreach p $pins {
-        set net [lindex $p 0]
-        if {[dict get $count $net] > 1 || $net in $keep} {
-            lappend kept $p
-        }
-    }
-    set pins $kept
-}
-
-proc plan_tie {row x} {
-    global ties
-    set center [expr {$x + 0.3}]
-    lappend ties [list $row $center]
-    set net [expr {$row eq "n" ? "vss" : "vdd"}]
-    set y [expr {$row eq "n" ? -0.165 : 0.165}]
-    add_pin $net $row [expr {$center - 0.115}] [expr {$center + 0.115}] $y
-    return [expr {$x + 0.6}]
-}
-
-proc net_center {net} {
-    global pins
-    set sum 0.0
-    set count 0
-    foreach p $pins {
-        lassign $p name row x1 x2
-        if {$name eq $net} {
-            set sum [expr {$sum + ($x1 + $x2) / 2.0}]
-            incr count
-        }
-    }
-    return [expr {$sum / $count}]
-}
-
-# nearest jumper position to x that keeps the slot spacing, inside the
-# range from low to high where one is free
-proc free_slot {x {low -1e9} {high 1e9}} {
-    global slots slot
-    for {set step 0} {$step < 2000} {incr step} {
-        foreach candidate [list [expr {$x + $step * 0.05}] [expr {$x - $step * 0.05}]] {
-            set candidate [on_grid $candidate]
-            if {$candidate < $low || $candidate > $high} {
-                if {$step * 0.05 < $high - $low} { continue }
+            lassign $column n_net p_net
+            set width $sd_narrow
+            foreach net [list $n_net $p_net] {
+                if {$net ni {vss vdd ""}} { set width $sd_wide }
             }
-            set clear 1
-            foreach used $slots {
-                if {abs($candidate - $used) < $slot} { set clear 0; break }
-            }
-            if {$clear} {
-                lappend slots $candidate
-                return $candidate
+            set i [llength $centers]
+            set before [lindex $columns [expr {$i - 1}]]
+            set after  [lindex $columns [expr {$i + 1}]]
+            if {$i > 0 && $i < [llength $columns] - 1
+                    && ([lindex $before 1] != [lindex $after 1] || [lindex $before 4] != [lindex $after 4])} {
+                set width $sd_wide
             }
         }
+        lappend centers [expr {$x + $width / 2.0}]
+        lappend widths $width
+        set x [expr {$x + $width}]
     }
-    error "no free jumper slot near $x"
-}
 
-# A link sits where the net's two tracks overlap, or else across the gap
-# between them, so that neither track grows more than it must.
-proc link_slot {net} {
-    global anchors
-    set saved $anchors
-    set anchors {}
-    lassign [track_span $net n] low_n high_n
-    lassign [track_span $net p] low_p high_p
-    set anchors $saved
-    set low  [expr {max($low_n, $low_p) + 0.3}]
-    set high [expr {min($high_n, $high_p) - 0.3}]
-    if {$low <= $high} {
-        return [free_slot [expr {($low + $high) / 2.0}] $low $high]
-    }
-    return [free_slot [expr {($low + $high) / 2.0}]]
-}
-
-proc row_nets {row} {
-    global pins
-    set nets {}
-    foreach p $pins {
-        lassign $p net r
-        if {$r eq $row && $net ni $nets} { lappend nets $net }
-    }
-    return $nets
-}
-
-# Horizontal extent of a net's track in one half of the channel
-proc track_span {net row} {
-    global pins anchors
-    set low 1e9
-    set high -1e9
-    foreach p $pins {
-        lassign $p name r x1 x2
-        if {$name eq $net && $r eq $row} {
-            set low  [expr {min($low, $x1)}]
-            set high [expr {max($high, $x2)}]
+    # diffusion and gates
+    for {set i 0} {$i < [llength $columns]} {incr i} {
+        set column [lindex $columns $i]
+        if {![is_gate $column]} { continue }
+        lassign $column n_in n_w n_l p_in p_w p_l flavor
+        set center [lindex $centers $i]
+        set left  [expr {$center - [lindex $widths $i] / 2.0 - [lindex $widths [expr {$i - 1}]]}]
+        set right [expr {$center + [lindex $widths $i] / 2.0 + [lindex $widths [expr {$i + 1}]]}]
+        set suffix [expr {$flavor eq "lvt" ? "lvt" : ""}]
+        set before [lindex $columns [expr {$i - 2}]]
+        set after  [lindex $columns [expr {$i + 2}]]
+        foreach side {n p} index {1 4} {
+            set w [lindex $column $index]
+            set trim_$side [list $left $right]
+            if {$i >= 2 && [lindex $before $index] > 0 && [lindex $before $index] < $w} {
+                lset trim_$side 0 [expr {$left + 0.075}]
+            }
+            if {$i + 2 < [llength $columns] && [lindex $after $index] > 0 && [lindex $after $index] < $w} {
+                lset trim_$side 1 [expr {$right - 0.075}]
+            }
         }
-    }
-    foreach a $anchors {
-        lassign $a name r x
-        if {$name eq $net && $r eq $row} {
-            set low  [expr {min($low, $x - 0.2)}]
-            set high [expr {max($high, $x + 0.2)}]
+        if {$n_w > 0} {
+            rdraw $row ndiff {*}[lindex $trim_n 0] [expr {$n_top - $n_w}] [lindex $trim_n 1] $n_top
+            rdraw $row $model(n$suffix) [expr {$center - $n_l / 2.0}] [expr {$n_top - $n_w}] \
+                [expr {$center + $n_l / 2.0}] $n_top
+            rdraw $row poly [expr {$center - $n_l / 2.0}] [expr {$n_top - $n_w - $endcap}] \
+                [expr {$center + $n_l / 2.0}] [expr {$n_top - $n_w}]
         }
-    }
-    return [list [expr {$low - 0.1}] [expr {$high + 0.1}]]
-}
-
-# Nets whose spans leave 0.3 um between them share a track, and the supply
-# has the track next to the row.
-proc assign_tracks {row supply} {
-    set spans {}
-    foreach net [row_nets $row] {
-        if {$net ne $supply} {
-            lappend spans [concat [track_span $net $row] $net]
+        if {$p_w > 0} {
+            rdraw $row pdiff [lindex $trim_p 0] $p_bottom [lindex $trim_p 1] [expr {$p_bottom + $p_w}]
+            rdraw $row $model(p$suffix) [expr {$center - $p_l / 2.0}] $p_bottom \
+                [expr {$center + $p_l / 2.0}] [expr {$p_bottom + $p_w}]
+            rdraw $row poly [expr {$center - $p_l / 2.0}] [expr {$p_bottom + $p_w}] \
+                [expr {$center + $p_l / 2.0}] [expr {$p_bottom + $p_w + $endcap}]
         }
-    }
-    set ends [list [lindex [track_span $supply $row] 1]]
-    set tracks [dict create $supply 0]
-    foreach s [lsort -real -index 0 $spans] {
-        lassign $s low high net
-        set index -1
-        for {set i 1} {$i < [llength $ends]} {incr i} {
-            if {[lindex $ends $i] + 0.3 <= $low} { set index $i; break }
-        }
-        if {$index < 0} {
-            lappend ends $high
-            set index [expr {[llength $ends] - 1}]
+        if {$n_w > 0 && $p_w > 0 && $n_in eq $p_in} {
+            set y [poly_contact $row $n_in $center [expr {max($n_l, $p_l) / 2.0 + 0.06}]]
+            rdraw $row poly [expr {$center - $n_l / 2.0}] $n_top [expr {$center + $n_l / 2.0}] $y
+            rdraw $row poly [expr {$center - $p_l / 2.0}] $y [expr {$center + $p_l / 2.0}] $p_bottom
         } else {
-            lset ends $index $high
-        }
-        dict set tracks $net $index
-    }
-
-    # Stubs all come from the row, so the tracks may be stacked in any
-    # order: the ones that take the most stubs go nearest the row.
-    set weight [lrepeat [llength $ends] 0]
-    foreach p $::pins {
-        lassign $p net r
-        if {$r eq $row && $net ne $supply} {
-            set i [dict get $tracks $net]
-            lset weight $i [expr {[lindex $weight $i] + 1}]
+            if {$n_w > 0} {
+                set y [poly_contact $row $n_in $center [expr {$n_l / 2.0 + 0.06}]]
+                rdraw $row poly [expr {$center - $n_l / 2.0}] $n_top [expr {$center + $n_l / 2.0}] $y
+            }
+            if {$p_w > 0} {
+                set y_p [poly_contact $row $p_in $center [expr {$p_l / 2.0 + 0.06}]]
+                rdraw $row poly [expr {$center - $p_l / 2.0}] $y_p [expr {$center + $p_l / 2.0}] $p_bottom
+                if {$n_w > 0 && $y_p - $y < 0.75} {
+                    error "row $row x $center: $n_in must sit two tracks below $p_in"
+                }
+            }
         }
     }
-    set order {}
-    for {set i 1} {$i < [llength $ends]} {incr i} {
-        lappend order [list $i [lindex $weight $i]]
+
+    # contacts and their straps
+    for {set i 0} {$i < [llength $columns]} {incr i} {
+        set column [lindex $columns $i]
+        if {[is_gate $column]} { continue }
+        lassign $column n_net p_net
+        set center [lindex $centers $i]
+        if {$n_net ni {vss ""} && $p_net ni {vdd ""} && $n_net ne $p_net
+                && [track_y $row $p_net] - [track_y $row $n_net] < 0.35} {
+            error "row $row x $center: $n_net must sit below $p_net"
+        }
+        set n_w 0
+        set p_w 0
+        foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+            if {$j < 0 || $j >= [llength $columns]} { continue }
+            set gate [lindex $columns $j]
+            set n_w [expr {max($n_w, [lindex $gate 1])}]
+            set p_w [expr {max($p_w, [lindex $gate 4])}]
+        }
+        if {$n_net ne "" && $n_w > 0} {
+            set y1 [expr {$n_top - $n_w}]
+            rdraw $row ndc [expr {$center - 0.085}] [expr {$y1 + 0.06}] [expr {$center + 0.085}] [expr {$n_top - 0.06}]
+            if {$n_net eq "vss"} {
+                rdraw $row locali [expr {$center - 0.085}] 0 [expr {$center + 0.085}] [expr {$n_top + 0.02}]
+            } else {
+                set top [expr {[track_y $row $n_net] + 0.085}]
+                rdraw $row locali [expr {$center - 0.085}] [expr {$y1 - 0.02}] [expr {$center + 0.085}] $top
+                pickup $row $n_net $center
+            }
+        }
+        if {$p_net ne "" && $p_w > 0} {
+            set y2 [expr {$p_bottom + $p_w}]
+            rdraw $row pdc [expr {$center - 0.085}] [expr {$p_bottom + 0.06}] [expr {$center + 0.085}] [expr {$y2 - 0.06}]
+            if {$p_net eq "vdd"} {
+                rdraw $row locali [expr {$center - 0.085}] [expr {$p_bottom - 0.02}] [expr {$center + 0.085}] $height
+            } else {
+                set bottom [expr {[track_y $row $p_net] - 0.085}]
+                rdraw $row locali [expr {$center - 0.085}] $bottom [expr {$center + 0.085}] [expr {$y2 + 0.02}]
+                pickup $row $p_net $center
+            }
+        }
     }
-    set rank [dict create 0 0]
-    set next 1
-    foreach entry [lsort -integer -decreasing -index 1 $order] {
-        dict set rank [lindex $entry 0] $next
-        incr next
-    }
-    dict for {net index} $tracks {
-        dict set tracks $net [dict get $rank $index]
-    }
-    return $tracks
+    return $x
 }
 
-proc track_y {net row} {
-    global tracks_n tracks_p edge pitch row_p
-    if {$row eq "n"} {
-        return [expr {$edge + [dict get $tracks_n $net] * $pitch}]
-    }
-    return [expr {$row_p - $edge - [dict get $tracks_p $net] * $pitch}]
+proc set_box_origin {x y} {
+    box values [internal $x] [internal $y] [internal $x] [internal $y]
 }
 
-proc via12 {x y} {
+proc via1 {x y} {
     draw via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    draw metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    draw metal2 [expr {$x - 0.16}] [expr {$y - 0.14}] [expr {$x + 0.16}] [expr {$y + 0.14}]
+    draw metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    draw metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
 }
 
-# Local interconnect from a metal1 stub end at y_from to a track at y_to,
-# sign 1.0 when it runs upward
-proc li_stub {x y_from y_to sign} {
-    draw mcon   [expr {$x - 0.085}] [expr {$y_from - 0.085}] [expr {$x + 0.085}] [expr {$y_from + 0.085}]
-    draw metal1 [expr {$x - 0.13}]  [expr {$y_from - 0.145}] [expr {$x + 0.13}]  [expr {$y_from + 0.145}]
-    set y_contact [expr {$y_to - $sign * 0.115}]
-    draw locali [expr {$x - 0.085}] [expr {min($y_from, $y_contact) - 0.085}] \
-        [expr {$x + 0.085}] [expr {max($y_from, $y_contact) + 0.085}]
-    draw mcon   [expr {$x - 0.085}] [expr {$y_contact - 0.085}] [expr {$x + 0.085}] [expr {$y_contact + 0.085}]
-    draw metal1 [expr {$x - 0.13}] [expr {min($y_to, $y_contact - $sign * 0.145)}] \
-        [expr {$x + 0.13}] [expr {max($y_to, $y_contact - $sign * 0.145)}]
-}
-
-proc via23 {x y} {
+proc via2 {x y} {
     draw via2   [expr {$x - 0.14}]  [expr {$y - 0.14}]  [expr {$x + 0.14}]  [expr {$y + 0.14}]
-    draw metal2 [expr {$x - 0.185}] [expr {$y - 0.14}]  [expr {$x + 0.185}] [expr {$y + 0.14}]
+    draw metal2 [expr {$x - 0.14}]  [expr {$y - 0.185}] [expr {$x + 0.14}]  [expr {$y + 0.185}]
     draw metal3 [expr {$x - 0.205}] [expr {$y - 0.165}] [expr {$x + 0.205}] [expr {$y + 0.165}]
 }
 
-proc via34 {x y} {
+proc via3 {x y} {
     draw via3   [expr {$x - 0.16}]  [expr {$y - 0.16}]  [expr {$x + 0.16}]  [expr {$y + 0.16}]
     draw metal3 [expr {$x - 0.205}] [expr {$y - 0.3}]   [expr {$x + 0.205}] [expr {$y + 0.3}]
     draw metal4 [expr {$x - 0.2}]   [expr {$y - 0.2}]   [expr {$x + 0.2}]   [expr {$y + 0.2}]
@@ -426,80 +363,6 @@ proc via34 {x y} {
 # Any error in the drawing must fail the build, which Magic's own script
 # loading does not do.
 if {[catch {
-
-    # ------------------------------------------------------------------------------
-    # Floorplan
-    # ------------------------------------------------------------------------------
-    set pins  {}
-    set ties  {}
-    set bridges {}
-    set plan  {}
-    set slots {}
-
-    set right_n [plan_row n $nmos]
-    set right_p [plan_row p $pmos]
-    set mim_nets {}
-    foreach {name w l net} $mims {
-        lappend mim_nets $net
-    }
-    drop_lone_pins [concat $ports $mim_nets]
-
-    set bottom_n 0.0
-    foreach {name kind w l left gate right} $nmos {
-        set bottom_n [expr {min($bottom_n, -0.45 - ($w + 0.57))}]
-    }
-    set top_p 0.0
-    set rail_top    [expr {$bottom_n - 1.0}]
-    set rail_bottom [expr {$rail_top - $rail}]
-
-    # MIMs hang from the rail, each below the middle of its net's devices
-    set order {}
-    foreach {name w l net} $mims {
-        lappend order [list [net_center $net] $name $w $l $net]
-    }
-    set x 0.0
-    set mim_plan {}
-    foreach entry [lsort -real -index 0 $order] {
-        lassign $entry target name w l net
-        set side [expr {$w + 0.4}]
-        set x [on_grid [expr {max($x, $target - $side / 2.0)}]]
-        set center [on_grid [expr {$x + $side / 2.0}]]
-        lappend mim_plan [list $name $w $l $net $x [expr {$rail_bottom - $side}] $center]
-        lappend slots $center
-        # the bottom plate reaches 1.46 um past the generator's outline
-        set x [expr {$x + $side + 1.46 + $mim_gap}]
-    }
-    set right_mim [expr {$x - $mim_gap}]
-
-    # Jumpers: metal3 between the two halves of a net, metal4 down to a MIM top
-    # plate from the net's NMOS half (or PMOS half if it has none), metal3 from
-    # vss to the rail. Anchors are the jumper ends on the tracks.
-    set nets_n [row_nets n]
-    set nets_p [row_nets p]
-    set anchors {}
-    set links {}
-    foreach net $nets_p {
-        if {$net in $nets_n} {
-            set x [link_slot $net]
-            lappend links [list $net $x]
-            lappend anchors [list $net n $x] [list $net p $x]
-        }
-    }
-    set stacks {}
-    foreach m $mim_plan {
-        lassign $m name w l net x y center
-        set row [expr {$net in $nets_n ? "n" : "p"}]
-        lappend stacks [list $net $row $center [expr {$y + ($w + 0.4) / 2.0}]]
-        lappend anchors [list $net $row $center]
-    }
-    set rail_slot [free_slot 1.0]
-    lappend anchors [list vss n $rail_slot]
-
-    set tracks_n [assign_tracks n vss]
-    set tracks_p [assign_tracks p vdd]
-    set count_n [llength [lsort -unique [dict values $tracks_n]]]
-    set count_p [llength [lsort -unique [dict values $tracks_p]]]
-    set row_p [on_grid [expr {2 * $edge + ($count_n + $count_p) * $pitch}]]
 
     # ------------------------------------------------------------------------------
     # Cell
@@ -515,147 +378,145 @@ if {[catch {
     units internal
     load clkgen
 
+    # row origins, from the bottom row up
+    set y 0.0
+    foreach row {D C B A} {
+        lassign $rows($row) y0 flip wn wp count
+        lassign [row_frame $row] - - - - height
+        set y0 [expr {$flip ? $y + $height : $y}]
+        set rows($row) [list $y0 $flip $wn $wp $count]
+        set y [expr {$y + $height}]
+    }
+
     # ------------------------------------------------------------------------------
     # Devices
     # ------------------------------------------------------------------------------
-    # bounding boxes from the generator: NMOS diffusion and gate contact,
-    # PMOS well
-    foreach d $plan {
-        lassign $d row name kind w l center
-        if {$row eq "n"} {
-            set half   [expr {$l / 2.0 + 0.29}]
-            set height [expr {$w + 0.57}]
-            set y [expr {-0.45 - $height}]
-            set contacts {topc 1 botc 0}
-        } else {
-            set half   [expr {$l / 2.0 + 0.47}]
-            set height [expr {$w + 0.81}]
-            set y [expr {$row_p + 0.4}]
-            set contacts {topc 0 botc 1}
-        }
-        set x [expr {$center - $half}]
-        set_box $x $y $x $y
-        magic::gencell sky130::$model($kind) x$name w $w l $l nf 1 m 1 guard 0 {*}$contacts
-        lassign [abutment x$name] x1 y1 x2 y2
-        if {abs($x2 - $x1 - 2 * $half) > 0.004 || abs($y2 - $y1 - $height) > 0.004} {
-            error "x$name: generator outline [expr {$x2 - $x1}] x [expr {$y2 - $y1}] um differs from the plan"
-        }
-        set top_p [expr {max($top_p, $y2)}]
+    set pickups [dict create]
+    array set row_end {A 0 B 0 C 0 D 0}
+    foreach {row x columns} $groups {
+        set row_end($row) [expr {max($row_end($row), [group $row $x $columns])}]
     }
 
-    # tap strips along the channel, the PMOS one in a well over the whole row
-    draw psubdiff 0 -0.25 $right_n -0.08
-    draw locali 0 -0.25 $right_n -0.08
-    draw psc 0.2 -0.25 [expr {$right_n - 0.2}] -0.08
-    draw nwell -0.18 [expr {$row_p - 0.1}] [expr {$right_p + 0.18}] [expr {$top_p + 0.1}]
-    draw nsubdiff 0 [expr {$row_p + 0.08}] $right_p [expr {$row_p + 0.25}]
-    draw locali 0 [expr {$row_p + 0.08}] $right_p [expr {$row_p + 0.25}]
-    draw nsc 0.2 [expr {$row_p + 0.08}] [expr {$right_p - 0.2}] [expr {$row_p + 0.25}]
-    foreach t $ties {
-        lassign $t row x
-        set y [expr {$row eq "n" ? -0.165 : $row_p + 0.165}]
-        draw mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-        draw metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    # rails, taps and wells
+    set right 23.1
+    foreach row {A B C D} {
+        lassign [row_frame $row] y0 flip n_top p_bottom height
+        foreach {y diffusion contact} [list 0 psd psc $height nsd nsc] {
+            rdraw $row metal1 -0.3 [expr {$y - $rail_half}] $right [expr {$y + $rail_half}]
+            rdraw $row locali -0.3 [expr {$y - 0.17}] $right [expr {$y + 0.17}]
+            rdraw $row mcon 0.0 [expr {$y - 0.085}] [expr {$right - 0.3}] [expr {$y + 0.085}]
+            rdraw $row $diffusion -0.3 [expr {$y - $tap_half}] $right [expr {$y + $tap_half}]
+            rdraw $row $contact -0.18 [expr {$y - 0.085}] [expr {$right - 0.12}] [expr {$y + 0.085}]
+        }
+        rdraw $row nwell -0.48 [expr {$p_bottom - 0.18}] [expr {$right + 0.18}] [expr {$height + 0.385}]
     }
-
-    foreach m $mim_plan {
-        lassign $m name w l net x y
-        set_box $x $y $x $y
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 x$name w $w l $l
-    }
-    draw metal3 0 $rail_bottom $right_mim $rail_top
 
     # ------------------------------------------------------------------------------
     # Wiring
     # ------------------------------------------------------------------------------
-    foreach b $bridges {
-        lassign $b row x1 x2 y1 y2
-        if {$row eq "p"} {
-            set y1 [expr {$y1 + $row_p}]
-            set y2 [expr {$y2 + $row_p}]
+    foreach riser $risers {
+        set x [lindex $riser 0]
+        set ys {}
+        foreach {row track} [lrange $riser 1 end] {
+            set y [Y $row [track_y $row $track]]
+            via1 $x $y
+            if {![string match *:r $track]} {
+                dict lappend pickups "$row $track" $x
+            }
+            lappend ys $y
         }
-        draw metal1 $x1 [expr {min($y1, $y2)}] $x2 [expr {max($y1, $y2)}]
+        set ys [lsort -real $ys]
+        draw metal2 [expr {$x - 0.13}] [lindex $ys 0] [expr {$x + 0.13}] [lindex $ys end]
     }
 
-    # Supply stubs stay in metal1. Signal stubs change to local interconnect
-    # past the tap strip, which couples less to the metal2 tracks that they
-    # cross, and climb back through a stacked contact at their track.
-    set pads {}
-    foreach p $pins {
-        lassign $p net row x1 x2 y
-        set track [track_y $net $row]
-        set x [expr {($x1 + $x2) / 2.0}]
-        if {$net in {vdd vss}} {
-            if {$row eq "p"} { set y [expr {$y + $row_p}] }
-            draw metal1 $x1 [expr {min($y, $track)}] $x2 [expr {max($y, $track)}]
-        } elseif {$row eq "n"} {
-            draw metal1 $x1 $y $x2 $edge_contact
-            li_stub $x $edge_contact $track 1.0
-        } else {
-            set y [expr {$y + $row_p}]
-            set top [expr {$row_p - $edge_contact}]
-            draw metal1 $x1 $top $x2 $y
-            li_stub $x $top $track -1.0
-        }
-        via12 $x $track
-        dict lappend pads "$row $net" $x
-    }
+    # MIMs, each top plate reached by a via stack and a metal4 strap
+    foreach {name side x0 y0 row net x_riser y_stack x_drop} $mims {
+        set_box_origin $x0 $y0
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 x$name w $side l $side
+        set y_track [Y $row [track_y $row $net]]
+        via1 $x_riser $y_track
+        dict lappend pickups "$row $net" $x_riser
+        if {$y_stack eq ""} { set y_stack $y_track }
+        draw metal2 [expr {$x_riser - 0.13}] $y_track [expr {$x_riser + 0.13}] $y_stack
+        via2 $x_riser $y_stack
+        via3 $x_riser $y_stack
+        set y_plate [expr {$y0 + 0.4 + ($side - 0.4) / 2.0}]
+        draw metal4 [expr {min($x_riser, $x_drop) - 0.2}] [expr {$y_stack - 0.2}] \
+            [expr {max($x_riser, $x_drop) + 0.2}] [expr {$y_stack + 0.2}]
+        draw metal4 [expr {$x_drop - 0.2}] $y_plate [expr {$x_drop + 0.2}] $y_stack
 
-    # Pads of one net closer than the metal1 spacing are joined
-    dict for {key list} $pads {
-        lassign $key row net
-        set track [track_y $net $row]
-        set list [lsort -real $list]
-        for {set i 1} {$i < [llength $list]} {incr i} {
-            set a [expr {[lindex $list [expr {$i - 1}]] + 0.13}]
-            set b [expr {[lindex $list $i] - 0.13}]
-            if {$b > $a && $b - $a < 0.14} {
-                draw metal1 $a [expr {$track - 0.16}] $b [expr {$track + 0.16}]
+        # bottom plate to the vss rail that it covers
+        set x_vss [expr {$x0 + $side + 0.8}]
+        foreach r {D C A} {
+            set y [Y $r 0.0]
+            if {$y >= $y0 && $y <= $y0 + $side + 0.4} {
+                via1 $x_vss $y
+                via2 $x_vss $y
             }
         }
     }
 
-    foreach row {n p} {
-        foreach net [row_nets $row] {
-            lassign [track_span $net $row] low high
-            set y [track_y $net $row]
-            draw metal2 $low [expr {$y - 0.14}] $high [expr {$y + 0.14}]
+    # resistor, upper head on the waitb track
+    lassign $resistor name length x_r
+    set y_waitb [Y B [track_y B waitb]]
+    set y_r [expr {$y_waitb - $length - 3.24}]
+    set_box_origin $x_r $y_r
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $length guard 0
+    set x_head [expr {$x_r + 0.175}]
+    dict lappend pickups "B waitb" $x_head
+    set y_head [expr {$y_r + 1.08}]
+    set y_wait_r [Y B [track_y B wait_r]]
+    via1 $x_head $y_head
+    via1 $x_head $y_wait_r
+    dict lappend pickups "B wait_r" $x_head
+    draw metal2 [expr {$x_head - 0.13}] $y_head [expr {$x_head + 0.13}] $y_wait_r
+
+    set spans [dict create]
+    dict for {key xs} $pickups {
+        lassign $key row net
+        set xs [lsort -real $xs]
+        set y [track_y $row $net]
+        set low  [expr {[lindex $xs 0] - 0.145}]
+        set high [expr {[lindex $xs end] + 0.145}]
+        if {$high - $low < 0.37} {
+            set middle [expr {($low + $high) / 2.0}]
+            set low  [expr {$middle - 0.185}]
+            set high [expr {$middle + 0.185}]
         }
+        rdraw $row metal1 $low [expr {$y - 0.115}] $high [expr {$y + 0.115}]
+        dict lappend spans "$row [dict get $tracks($row) $net]" [list $low $high $net]
     }
-
-    foreach link $links {
-        lassign $link net x
-        set y_n [track_y $net n]
-        set y_p [track_y $net p]
-        via23 $x $y_n
-        via23 $x $y_p
-        draw metal3 [expr {$x - 0.205}] $y_n [expr {$x + 0.205}] $y_p
-    }
-
-    foreach s $stacks {
-        lassign $s net row x y_plate
-        set y [track_y $net $row]
-        via23 $x $y
-        via34 $x $y
-        draw metal4 [expr {$x - 0.175}] $y_plate [expr {$x + 0.175}] $y
-    }
-
-    set y [track_y vss n]
-    via23 $rail_slot $y
-    draw metal3 [expr {$rail_slot - 0.205}] $rail_top [expr {$rail_slot + 0.205}] $y
 
     # ------------------------------------------------------------------------------
     # Ports
     # ------------------------------------------------------------------------------
     set index 1
-    foreach net $ports {
-        set row [expr {$net in $nets_n ? "n" : "p"}]
-        lassign [track_span $net $row] low high
-        set y [track_y $net $row]
-        set_box $low [expr {$y - 0.14}] [expr {$low + 0.3}] [expr {$y + 0.14}]
-        label $net c metal2
+    foreach {net row track} {samp_d C samp_d  valid C valid  done A done  dacgo A dacgo
+                             dly2 D dly2  dly1 D dly1  dly0 D dly0  clk C clk  rdy C rdy
+                             vdd D vdd:r  vss D vss:r} {
+        set y [Y $row [track_y $row $track]]
+        if {[string match *:r $track]} {
+            set x 0.0
+        } else {
+            set x [lindex [lsort -real [dict get $pickups "$row $track"]] 0]
+        }
+        box values [internal [expr {$x - 0.05}]] [internal [expr {$y - 0.05}]] \
+            [internal [expr {$x + 0.05}]] [internal [expr {$y + 0.05}]]
+        label $net c metal1
         port make $index
         incr index
+    }
+
+    # nets that share a track must leave the metal1 spacing between them
+    dict for {key list} $spans {
+        set list [lsort -real -index 0 $list]
+        for {set i 1} {$i < [llength $list]} {incr i} {
+            lassign [lindex $list [expr {$i - 1}]] - high_a net_a
+            lassign [lindex $list $i] low_b - net_b
+            if {$low_b - $high_a < 0.14} {
+                error "row [lindex $key 0] track [lindex $key 1]: $net_a runs into $net_b"
+            }
+        }
     }
 
     # ------------------------------------------------------------------------------
@@ -663,8 +524,12 @@ if {[catch {
     # ------------------------------------------------------------------------------
     select top cell
     lassign [box values] x1 y1 x2 y2
-    puts [format "clkgen: %.2f x %.2f um, %d NMOS tracks, %d PMOS tracks" \
-        [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}] $count_n $count_p]
+    puts [format "clkgen: %.2f x %.2f um" [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
+
+    # The GDS is written ahead of the DRC run, because after Magic's full DRC
+    # the poly resistor is written without its rpm layer and reads back as
+    # generic poly. It is deleted again if the check fails.
+    gds write $output
 
     drc style drc(full)
     drc on
@@ -680,10 +545,10 @@ if {[catch {
             puts "DRC: $why ([llength $boxes]) at $where"
         }
         puts "clkgen: $errors DRC errors"
+        file delete $output
         exit 1
     }
 
-    gds write $output
     puts "clkgen: wrote $output"
     quit -noprompt
 
