@@ -28,17 +28,17 @@ xseen_n     seen    seenb   vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0
 * ------------------------------------------------------------------------------
 * changed = dacgo xor seen, an AOI22 on the true and complement pairs
 * Minimum NMOS, PMOS doubled for the weak ss_cold PMOS
-xdacgob_p   dacgob  dacgo   vdd     vdd  sky130_fd_pr__pfet_01v8       w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
-xdacgob_n   dacgob  dacgo   vss     vss  sky130_fd_pr__nfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xdacgob_p   dacgob  dacgo   vdd     vdd  sky130_fd_pr__pfet_01v8       w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+xdacgob_n   dacgob  dacgo   vss     vss  sky130_fd_pr__nfet_01v8       w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 
-xchg_pa     chg_s   dacgo   vdd     vdd  sky130_fd_pr__pfet_01v8       w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
-xchg_pb     chg_s   seen    vdd     vdd  sky130_fd_pr__pfet_01v8       w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
-xchg_pc     changed dacgob  chg_s   vdd  sky130_fd_pr__pfet_01v8       w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
-xchg_pd     changed seenb   chg_s   vdd  sky130_fd_pr__pfet_01v8       w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
-xchg_na     changed dacgo   chg_a   vss  sky130_fd_pr__nfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xchg_nb     chg_a   seen    vss     vss  sky130_fd_pr__nfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xchg_nc     changed dacgob  chg_b   vss  sky130_fd_pr__nfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xchg_nd     chg_b   seenb   vss     vss  sky130_fd_pr__nfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xchg_pa     chg_s   dacgo   vdd     vdd  sky130_fd_pr__pfet_01v8       w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+xchg_pb     chg_s   seen    vdd     vdd  sky130_fd_pr__pfet_01v8       w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+xchg_pc     changed dacgob  chg_s   vdd  sky130_fd_pr__pfet_01v8       w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+xchg_pd     changed seenb   chg_s   vdd  sky130_fd_pr__pfet_01v8       w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+xchg_na     changed dacgo   chg_a   vss  sky130_fd_pr__nfet_01v8       w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+xchg_nb     chg_a   seen    vss     vss  sky130_fd_pr__nfet_01v8       w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+xchg_nc     changed dacgob  chg_b   vss  sky130_fd_pr__nfet_01v8       w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+xchg_nd     chg_b   seenb   vss     vss  sky130_fd_pr__nfet_01v8       w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 
 * ------------------------------------------------------------------------------
 * Start hold-off
@@ -58,31 +58,31 @@ xstart_nb   start   samp_d  vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0
 xgob_pa     gob     changed vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xgob_pb     gob     rdy     vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xgob_pc     gob     start   vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xgob_na     gob     changed gob_a   vss  sky130_fd_pr__nfet_01v8       w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
-xgob_nb     gob_a   rdy     gob_b   vss  sky130_fd_pr__nfet_01v8       w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+xgob_na     gob     changed gob_a   vss  sky130_fd_pr__nfet_01v8       w=1.9  l=0.15 ad=0.551  as=0.551  pd=4.38  ps=4.38
+xgob_nb     gob_a   rdy     gob_b   vss  sky130_fd_pr__nfet_01v8       w=1.9  l=0.15 ad=0.551  as=0.551  pd=4.38  ps=4.38
 * DAC wait sized at ff_hot, where it is shortest against the CDAC time
 * constant (0.25 LSB of the MSB step left at clk rise), with the stage below
-xgob_nc     gob_b   start   vss     vss  sky130_fd_pr__nfet_01v8       w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+xgob_nc     gob_b   start   vss     vss  sky130_fd_pr__nfet_01v8       w=1.9  l=0.15 ad=0.551  as=0.551  pd=4.38  ps=4.38
 
-xgo_p       go      gob     vdd     vdd  sky130_fd_pr__pfet_01v8       w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xgo_p       go      gob     vdd     vdd  sky130_fd_pr__pfet_01v8       w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
 xgo_n       go      gob     vss     vss  sky130_fd_pr__nfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
 xwait_p     waitb   go      vdd     vdd  sky130_fd_pr__pfet_01v8       w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 * DAC wait at ff_hot
 xwait_n     wait_r  go      vss     vss  sky130_fd_pr__nfet_01v8       w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-xwait_r     waitb   wait_r  vss          sky130_fd_pr__res_high_po_0p35 l=12
+xwait_r     waitb   wait_r  vss          sky130_fd_pr__res_high_po_0p35 l=13
 xwait_c     waitb   vss                  sky130_fd_pr__cap_mim_m3_1   w=6.6  l=6.6
 
 * Two inverters square the RC edge at about half the supply, so the wait is
 * close to RC ln 2 at every corner. The NOR's series PMOS alone would read
 * the RC tail far lower at ss and 1.62 V.
-xwsq1_p     wait    waitb   vdd     vdd  sky130_fd_pr__pfet_01v8_lvt   w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xwsq1_n     wait    waitb   vss     vss  sky130_fd_pr__nfet_01v8_lvt   w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xwsq1_p     wait    waitb   vdd     vdd  sky130_fd_pr__pfet_01v8_lvt   w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xwsq1_n     wait    waitb   vss     vss  sky130_fd_pr__nfet_01v8_lvt   w=2.1  l=0.15 ad=0.609  as=0.609  pd=4.78  ps=4.78
 xwsq2_p     waitsq  wait    vdd     vdd  sky130_fd_pr__pfet_01v8       w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
-xwsq2_n     waitsq  wait    vss     vss  sky130_fd_pr__nfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xwsq2_n     waitsq  wait    vss     vss  sky130_fd_pr__nfet_01v8       w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 
-xgod_pa     god_s   gob     vdd     vdd  sky130_fd_pr__pfet_01v8       w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-xgod_pb     go_d    waitsq  god_s   vdd  sky130_fd_pr__pfet_01v8       w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xgod_pa     god_s   gob     vdd     vdd  sky130_fd_pr__pfet_01v8       w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
+xgod_pb     go_d    waitsq  god_s   vdd  sky130_fd_pr__pfet_01v8       w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
 xgod_na     go_d    gob     vss     vss  sky130_fd_pr__nfet_01v8       w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
 xgod_nb     go_d    waitsq  vss     vss  sky130_fd_pr__nfet_01v8       w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
 
@@ -91,9 +91,9 @@ xgod_nb     go_d    waitsq  vss     vss  sky130_fd_pr__nfet_01v8       w=0.64 l=
 * ------------------------------------------------------------------------------
 * Sized for valid to clk fall at ss_cold
 xendb_pa    endb_s  valid   vdd     vdd  sky130_fd_pr__pfet_01v8      w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
-xendb_pb    endb    timeout endb_s  vdd  sky130_fd_pr__pfet_01v8      w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
-xendb_na    endb    valid   vss     vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
-xendb_nb    endb    timeout vss     vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
+xendb_pb    endb    timeout endb_s  vdd  sky130_fd_pr__pfet_01v8       w=1.9  l=0.15 ad=0.551  as=0.551  pd=4.38  ps=4.38
+xendb_na    endb    valid   vss     vss  sky130_fd_pr__nfet_01v8       w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+xendb_nb    endb    timeout vss     vss  sky130_fd_pr__nfet_01v8       w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 
 xsampb_p    sampb   samp_d  vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xsampb_n    sampb   samp_d  vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
@@ -103,9 +103,9 @@ xsampb_n    sampb   samp_d  vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0
 * stays high while clk is high.
 * Sized for valid to clk fall at ss_cold
 xclkb_pa    clkb    sampb   vdd     vdd  sky130_fd_pr__pfet_01v8      w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
-xclkb_pb    clkb    go_d    clkb_s  vdd  sky130_fd_pr__pfet_01v8      w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+xclkb_pb    clkb    go_d    clkb_s  vdd  sky130_fd_pr__pfet_01v8       w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
 xclkb_pc    clkb_s  clk     vdd     vdd  sky130_fd_pr__pfet_01v8      w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
-xclkb_pd    clkb_s  endb    vdd     vdd  sky130_fd_pr__pfet_01v8      w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
+xclkb_pd    clkb_s  endb    vdd     vdd  sky130_fd_pr__pfet_01v8       w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
 xclkb_na    clkb    sampb   clkb_a  vss  sky130_fd_pr__nfet_01v8       w=2.5  l=0.15 ad=0.725  as=0.725  pd=5.58  ps=5.58
 xclkb_nb    clkb_a  go_d    vss     vss  sky130_fd_pr__nfet_01v8       w=2.5  l=0.15 ad=0.725  as=0.725  pd=5.58  ps=5.58
 xclkb_nc    clkb_a  clk     clkb_b  vss  sky130_fd_pr__nfet_01v8      w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
@@ -113,7 +113,7 @@ xclkb_nd    clkb_b  endb    vss     vss  sky130_fd_pr__nfet_01v8      w=1.26 l=0
 
 * 30 fF comparator clock
 xclk_p      clk     clkb    vdd     vdd  sky130_fd_pr__pfet_01v8       w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58
-xclk_n      clk     clkb    vss     vss  sky130_fd_pr__nfet_01v8       w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
+xclk_n      clk     clkb    vss     vss  sky130_fd_pr__nfet_01v8       w=5    l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58
 
 * Timeout line gate, taken after clk to keep load off clkb
 xclkn_p     clkn    clk     vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
@@ -159,11 +159,11 @@ xto2_nb     to2     to1b    vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0
 xto3_pa     to3b    clk     vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xto3_pb     to3b    to2     vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xto3_na     to3b    clk     to3_s   vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xto3_nb     to3_s   to2     vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xto3_c      to3b    vss                  sky130_fd_pr__cap_mim_m3_1   w=2.3  l=2.3
+xto3_nb     to3_s   to2     vss     vss  sky130_fd_pr__nfet_01v8       w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xto3_c      to3b    vss                  sky130_fd_pr__cap_mim_m3_1    w=2    l=2
 
-xto4_pa     to4_s   clkn    vdd     vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xto4_pb     timeout to3b    to4_s   vdd  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xto4_pa     to4_s   clkn    vdd     vdd  sky130_fd_pr__pfet_01v8       w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xto4_pb     timeout to3b    to4_s   vdd  sky130_fd_pr__pfet_01v8       w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 xto4_na     timeout clkn    vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xto4_nb     timeout to3b    vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
@@ -174,18 +174,18 @@ xto4_nb     timeout to3b    vss     vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0
 * and valid is low again. Once it is high, only clk rising clears it, so a
 * valid pulse just after a timeout cannot make a second edge.
 * Sized for rdy 0.3 ns after valid falls at ss_cold
-xvalidb_p   validb  valid   vdd     vdd  sky130_fd_pr__pfet_01v8       w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xvalidb_p   validb  valid   vdd     vdd  sky130_fd_pr__pfet_01v8       w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62  ps=5.62
 xvalidb_n   validb  valid   vss     vss  sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
 
 xrdyb_pa    rdyb    clkb    vdd     vdd  sky130_fd_pr__pfet_01v8      w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 xrdyb_pb    rdyb_s  validb  vdd     vdd  sky130_fd_pr__pfet_01v8      w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
 xrdyb_pc    rdyb    rdy     rdyb_s  vdd  sky130_fd_pr__pfet_01v8      w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
-xrdyb_na    rdyb    clkb    rdyb_a  vss  sky130_fd_pr__nfet_01v8      w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
-xrdyb_nb    rdyb_a  validb  vss     vss  sky130_fd_pr__nfet_01v8      w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
-xrdyb_nc    rdyb_a  rdy     vss     vss  sky130_fd_pr__nfet_01v8      w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+xrdyb_na    rdyb    clkb    rdyb_a  vss  sky130_fd_pr__nfet_01v8       w=2.5  l=0.15 ad=0.725  as=0.725  pd=5.58  ps=5.58
+xrdyb_nb    rdyb_a  validb  vss     vss  sky130_fd_pr__nfet_01v8       w=2.5  l=0.15 ad=0.725  as=0.725  pd=5.58  ps=5.58
+xrdyb_nc    rdyb_a  rdy     vss     vss  sky130_fd_pr__nfet_01v8       w=2.5  l=0.15 ad=0.725  as=0.725  pd=5.58  ps=5.58
 
 * 60 fF of flop clock pins
-xrdy_p      rdy     rdyb    vdd     vdd  sky130_fd_pr__pfet_01v8      w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58
+xrdy_p      rdy     rdyb    vdd     vdd  sky130_fd_pr__pfet_01v8       w=9    l=0.15 ad=2.61   as=2.61   pd=18.58 ps=18.58
 xrdy_n      rdy     rdyb    vss     vss  sky130_fd_pr__nfet_01v8      w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
 
 .ends clkgen

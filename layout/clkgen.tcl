@@ -9,10 +9,10 @@
 # tracks. Rows alternate in direction so that neighbors share a rail. Per row:
 # origin y, flipped, widest NMOS, widest PMOS, track count.
 array set rows {
-    D {0.0    0  1.0   1.0   8}
-    C {0.0    1  2.5   2.52  7}
-    B {0.0    0  2.0   2.0   7}
-    A {0.0    1  0.84  1.68  9}
+    D {0.0    0  1.0   1.68  8}
+    C {0.0    1  2.5   4.0   7}
+    B {0.0    0  2.1   3.0   7}
+    A {0.0    1  1.26  2.52  9}
 }
 
 # Track index of every net in each row's band, counted from the NMOS side.
@@ -37,9 +37,9 @@ array set tracks {
 # column is {NMOS input, w, l, PMOS input, w, l} with an optional lvt; a
 # width of 0 leaves that side out.
 set groups {
-    D  0.0  {{vss vdd} {clkn 0.42 0.15 clkn 0.84 0.15} {timeout ""}
-             {to3b 0.42 0.15 to3b 0.84 0.15} {vss timeout}}
-    D  2.0  {{to3b to3b} {clk 0.42 0.15 clk 0.84 0.15} {"" vdd} {to2 0.42 0.5 to2 0.84 0.15}
+    D  0.0  {{vss vdd} {clkn 0.42 0.15 clkn 1.68 0.15} {timeout ""}
+             {to3b 0.42 0.15 to3b 1.68 0.15} {vss timeout}}
+    D  2.0  {{to3b to3b} {clk 0.42 0.15 clk 0.84 0.15} {"" vdd} {to2 0.42 0.15 to2 0.84 0.15}
              {vss to3b}}
     D  4.35 {{vss to2} {to1b 0.42 0.15 to1b 0.84 0.15} {to2 ""} {clkn 0.42 0.15 clkn 0.84 0.15}
              {vss vdd} {clk 0.42 1 clk 1 0.15} {to1b to1b}}
@@ -51,33 +51,33 @@ set groups {
              {dly1 1 0.15 dlyb1 1 0.35 lvt} {load1 load1}}
 
     C  0.0  {{vss vdd} {samp_d 0.42 0.15 samp_d 0.84 0.15} {sampb sampb}}
-    C  1.3  {{vss vdd} {valid 0.64 0.15 valid 1.26 0.15} {endb ""}
-             {timeout 0.64 0.15 timeout 1.26 0.15} {vss endb}}
+    C  1.3  {{vss vdd} {valid 1.26 0.15 valid 1.26 0.15} {endb ""}
+             {timeout 1.26 0.15 timeout 1.9 0.15} {vss endb}}
     C  3.3  {{clkb vdd} {sampb 2.5 0.15 sampb 1.26 0.15} {clkb_a clkb}
-             {go_d 2.5 0.15 go_d 2.52 0.15} {vss clkb_s} {endb 1.26 0.15 endb 2.52 0.15}
+             {go_d 2.5 0.15 go_d 4 0.15} {vss clkb_s} {endb 1.26 0.15 endb 4 0.15}
              {"" vdd} {clk 1.26 0.15 clk 2.52 0.15} {clkb_a clkb_s}}
-    C  6.65 {{clk clk} {clkb 1 0.15 clkb 2 0.15} {vss vdd} {clkb 1 0.15 clkb 2 0.15}
-             {clk clk} {clkb 1 0.15 clkb 2 0.15} {vss vdd} {clk 0.42 0.15 clk 0.84 0.15} {clkn clkn}}
-    C 10.0  {{validb validb} {valid 0.64 0.15 valid 2 0.15} {vss vdd}}
-    C 11.3  {{rdyb rdyb} {clkb 1.26 0.15 clkb 1.26 0.15} {rdyb_a vdd}
-             {validb 1.26 0.15 validb 1.26 0.15} {vss ""} {rdy 1.26 0.15 rdy 1.26 0.15}
+    C  6.85 {{clk clk} {clkb 1.666 0.15 clkb 2 0.15} {vss vdd} {clkb 1.667 0.15 clkb 2 0.15}
+             {clk clk} {clkb 1.667 0.15 clkb 2 0.15} {vss vdd} {clk 0.42 0.15 clk 0.84 0.15} {clkn clkn}}
+    C 10.4  {{validb validb} {valid 0.64 0.15 valid 2.52 0.15} {vss vdd}}
+    C 11.7  {{rdyb rdyb} {clkb 2.5 0.15 clkb 1.26 0.15} {rdyb_a vdd}
+             {validb 2.5 0.15 validb 1.26 0.15} {vss ""} {rdy 2.5 0.15 rdy 1.26 0.15}
              {rdyb_a rdyb}}
-    C 14.0  {{rdy rdy} {rdyb 1 0.15 rdyb 2 0.15} {vss vdd} {rdyb 1 0.15 rdyb 2 0.15}
-             {rdy rdy} {rdyb 1 0.15 rdyb 2 0.15} {vss vdd}}
+    C 14.4  {{rdy rdy} {rdyb 1 0.15 rdyb 3 0.15} {vss vdd} {rdyb 1 0.15 rdyb 3 0.15}
+             {rdy rdy} {rdyb 1 0.15 rdyb 3 0.15} {vss vdd}}
 
-    B  0.0  {{gob gob} {changed 1.26 0.15 changed 0.84 0.15} {"" vdd}
-             {rdy 1.26 0.15 rdy 0.84 0.15} {"" gob} {start 1.26 0.15 start 0.84 0.15} {vss vdd}}
-    B  3.4  {{go go} {gob 0.84 0.15 gob 2 0.15} {vss vdd} {go 2 0.15 go 2 0.15} {wait_r waitb}}
-    B  6.3  {{wait wait} {waitb 0.42 0.15 waitb 0.84 0.35 lvt} {vss vdd}}
-    B  8.2  {{waitsq waitsq} {wait 0.84 0.15 wait 1.26 0.15} {vss vdd}
-             {gob 0.64 0.15 gob 2 0.15} {go_d ""} {waitsq 0.64 0.15 waitsq 2 0.15} {vss go_d}}
+    B  0.0  {{gob gob} {changed 1.9 0.15 changed 0.84 0.15} {"" vdd}
+             {rdy 1.9 0.15 rdy 0.84 0.15} {"" gob} {start 1.9 0.15 start 0.84 0.15} {vss vdd}}
+    B  3.4  {{go go} {gob 0.84 0.15 gob 3 0.15} {vss vdd} {go 2 0.15 go 2 0.15} {wait_r waitb}}
+    B  6.3  {{wait wait} {waitb 2.1 0.15 waitb 1.68 0.35 lvt} {vss vdd}}
+    B  8.2  {{waitsq waitsq} {wait 1.26 0.15 wait 1.26 0.15} {vss vdd}
+             {gob 0.64 0.15 gob 3 0.15} {go_d ""} {waitsq 0.64 0.15 waitsq 3 0.15} {vss go_d}}
 
-    A  0.0  {{dacgob dacgob} {dacgo 0.84 0.15 dacgo 1.68 0.15} {vss vdd}
+    A  0.0  {{dacgob dacgob} {dacgo 1.26 0.15 dacgo 2.52 0.15} {vss vdd}
              {done 0.42 0.15 done 0.84 0.15} {start ""} {samp_d 0.42 0.15 samp_d 0.84 0.15}
              {vss start}}
-    A  4.0  {{vss chg_s} {seen 0.84 0.15 seen 1.68 0.15} {"" vdd}
-             {dacgo 0.84 0.15 dacgo 1.68 0.15} {changed chg_s}
-             {dacgob 0.84 0.15 dacgob 1.68 0.15} {"" changed} {seenb 0.84 0.15 seenb 1.68 0.15}
+    A  4.0  {{vss chg_s} {seen 1.26 0.15 seen 2.52 0.15} {"" vdd}
+             {dacgo 1.26 0.15 dacgo 2.52 0.15} {changed chg_s}
+             {dacgob 1.26 0.15 dacgob 2.52 0.15} {"" changed} {seenb 1.26 0.15 seenb 2.52 0.15}
              {vss chg_s}}
     A  8.6  {{dacgo dacgo} {rdyb 0.42 0.15 rdy 0.42 0.15} {store store}
              {rdy:2 0.42 0.15 rdyb:2 0.42 0.15} {seen seen} {seenb 0.42 0.15 seenb 0.84 0.15}
@@ -107,7 +107,7 @@ set risers {
 # row D abut, because separate plates would have to clear each other's
 # capacitor by 1.34 um.
 set mims {
-    to3_c   2.3   1.5  -2.6   D to3b   3.0   1.6   3.0
+    to3_c   2.0   1.8  -2.3   D to3b   3.0   1.6   3.0
     load0_c 2.2   5.66 -2.5   D load0 11.7   1.6   7.0
     load1_c 3.5   9.72 -3.8   D load1 15.2   2.4  12.6
     load2_c 5.2  15.08 -5.5   D load2 13.5   3.2  17.5
@@ -116,7 +116,7 @@ set mims {
 
 # Poly resistor: name, length and x. Its upper head sits on the waitb track
 # and its lower head rises to wait_r.
-set resistor {xwait_r 12 27.0}
+set resistor {xwait_r 13 27.0}
 
 set ports {samp_d valid done dacgo dly2 dly1 dly0 clk rdy vdd vss}
 
