@@ -13,83 +13,115 @@ set by the static code on dly2..dly0. rdy rises once clk is low and valid has
 fallen again, and falls when clk rises, so every evaluation gives exactly one
 rdy edge.
 
-1 Timeout per code
+Every figure below is from the extracted cell (``build/gds/clkgen.gds``) in
+the clkgen testbench of the slice configuration, ``signoff sim
+signoff/ocoslice.toml clkgen --corner C``. The column ss_hot is the corner
+ss, 125 C, 1.62 V with res and cap high, run from a copy of that
+configuration that holds this corner alone.
+
+1 DAC wait
+----------
+
+The DAC wait is the discharge of waitb (the 6.6 um MIM xwait_c) through the
+high-resistance poly resistor xwait_r (l = 13 um) and the switch xwait_n at
+its grounded end. Two inverters square the edge, and the NOR xgod passes it
+to clkb. The gates before and after the RC stage are sized fast, so that the
+wait follows the passives more than the transistors.
+
+The CDAC settles with a time constant of about 0.31 ns at ff_hot and 0.40 ns
+at ss_cold, so the wait should vary as little. The passives do not allow
+that. R times C grows by 1.66 from ff_hot to ss_hot (R by 1.25, the MIM by
+1.33), against 2.6 / 1.8 = 1.44 allowed by the targets. Two choices recover
+part of it.
+
+- The switch sits between the resistor and vss. Placed between waitb and the
+  resistor, it worked as a source follower, and its threshold, raised by
+  body effect, made the wait twice as long at ss as at ff_hot.
+- The first squaring inverter is lvt with a strong NMOS, so it trips near
+  0.35 of the supply at ff_hot and near 0.45 at ss. The RC stage then spreads
+  by about 1.35 instead of 1.66.
+
+The gates still double their delay from ff_hot to ss, and they hold about
+0.4 ns of the wait at ff_hot. The wait is set at ff_hot, where it is shortest
+against the CDAC, and the slow corners end about 0.10 ns above the 2.6 ns
+target.
+
+The table below gives the waits per corner. The DAC wait is the worst of the
+seven dacgo edges and the shortest is given with it.
+
+=================================== ======= ======= ======= =======
+Figure                              ff_hot  tt      ss_cold ss_hot
+=================================== ======= ======= ======= =======
+Start wait, samp_d to clk (ns)      1.84    2.08    2.62    2.70   
+DAC wait, worst edge (ns)           1.85    2.07    2.60    2.70   
+DAC wait, shortest edge (ns)        1.81    2.03    2.53    2.64   
+valid to rdy (ns)                   0.46    0.59    0.92    0.87   
+Bit cycle, decided (ns)             2.98    3.52    4.97    4.87   
+=================================== ======= ======= ======= =======
+
+The slice at ff_hot leaves at most 0.13 LSB of CDAC settling at a clk rise
+(``signoff sim signoff/ocoslice.toml slice --corner ff_hot --at
+vin=0.495,0.0091``, figure dac_settle_max_lsb), against the 0.25 LSB target.
+
+2 Timeout per code
 ------------------
 
 The table below gives the timeout (clk high time in a cycle that never
-decides) for every code, from ``signoff sim signoff/ocoslice.toml clkgen``
-at each corner. Every code gave 8 clk and 8 rdy edges at every corner. The
-slice runs at code 4, the shortest code whose timeout stays clear of the
-longest ordinary decision at ff_hot, so codes 4 to 7 are legal.
+decides) for every code. Every code gave 8 clk and 8 rdy edges at every
+corner. The slice runs at code 4, the shortest code whose timeout stays clear
+of the longest ordinary decision at ff_hot, so codes 4 to 7 are legal.
 
-====== ============ ======== ============
-Code   ss_cold (ns) tt (ns)  ff_hot (ns)
-====== ============ ======== ============
-0      1.57         1.03     0.81
-1      2.04         1.35     1.10
-2      2.45         1.63     1.36
-3      2.87         1.94     1.64
-4      3.38         2.30     1.99
-5      3.78         2.61     2.25
-6      4.17         2.89     2.51
-7      4.56         3.19     2.77
-====== ============ ======== ============
+====== ======== ======== ======== ========
+Code   ff_hot   tt       ss_cold  ss_hot
+====== ======== ======== ======== ========
+0      0.81     1.05     1.64     1.70    
+1      1.16     1.43     2.18     2.36    
+2      1.43     1.72     2.63     2.83    
+3      1.75     2.08     3.12     3.51    
+4      2.06     2.41     3.58     4.07    
+5      2.37     2.76     4.06     4.73    
+6      2.63     3.05     4.47     5.26    
+7      2.93     3.39     4.92     5.90    
+====== ======== ======== ======== ========
 
-The longest ordinary decisions in the slice, clk rise to clk fall over the
-twelve DC inputs (``signoff run signoff/ocoslice.toml`` in ``.ci/run``), were
-2.67 ns at ss_cold, 1.89 ns at tt and 1.74 ns at ff_hot.
-
-2 Waits
--------
-
-The table below gives the waits of the same runs, with kit flip-flops
-standing in for the SAR logic and a delayed copy of clk for valid.
-
-============================== ======= ===== ======
-Figure                         ss_cold tt    ff_hot
-============================== ======= ===== ======
-Start wait, samp_d to clk (ns) 3.88    2.46  1.91
-DAC wait, dacgo to clk (ns)    3.69    2.32  1.79
-valid to rdy (ns)              0.93    0.63  0.50
-============================== ======= ===== ======
-
-The DAC wait is sized at ff_hot, where it is shortest against the CDAC's time
-constant, and leaves at most 0.21 LSB of the MSB step at the next clk rise at
-every corner. The comparator at 1 LSB and 0.64 V common mode decides in
-1.69 ns at ss_cold, 1.15 ns at tt and 1.22 ns at ff_hot, and resets in
-0.22 to 0.25 ns (``signoff sim signoff/ocoslice.toml comp_decision``).
+The clkgen_race bench steps valid across the timeout edge in 20 ps steps, and
+every step gave exactly one rdy edge (``signoff sim signoff/ocoslice.toml
+clkgen_race``, rows clkgen_single_rdy_min and clkgen_single_rdy_max).
 
 3 Layout
 --------
 
-The cell is drawn by ``layout/clkgen.tcl`` from the kit's device generators.
-An NMOS row and a PMOS row face a metal2 routing channel, each behind its own
-tap strip, and the six MIM capacitors hang below the NMOS row from a metal3
-rail on vss. The cell measures 82.1 um by 30.9 um. The picture is written by
-``make plots``.
+The cell is drawn by ``layout/clkgen.tcl`` from painted devices, with the
+kit's generators for the MIMs and the resistor. It has four rows, from the
+bottom the timeout line, the evaluation latch and ready, the DAC wait and
+the change detector. Each row has an NMOS strip and a PMOS strip facing a
+band of metal1 tracks, with the gate poly running straight across the band.
+Neighboring rows share a rail, and eleven metal2 risers join them. The
+timeout MIMs sit below the bottom row, the 6.6 um MIM beside the DAC wait
+row and the resistor at the right edge. The cell measures 27.8 um by
+42.4 um (1179 um²), and Magic finds 151 fF of wiring capacitance, most of it
+on the supplies. The picture is written by ``make plots``.
 
 .. image:: layout_clkgen.png
 
-The table below compares the extracted cell with the schematic in the clkgen
-testbench at code 4 (``signoff sim signoff/ocoslice.toml clkgen``, with and
-without ``--schematic``). Magic finds 283 fF of wiring capacitance, and both
-delay lines slow down with it. The timeout grows by 0.9 to 2.3 ns at every
-code and corner, and every code still gives 8 clk and 8 rdy edges.
+The table below compares the extracted cell with the schematic at code 4 in
+the bit cycle bench of the cell's own configuration (``signoff run
+signoff/clkgen.toml`` for the layout, ``signoff sim signoff/clkgen.toml
+clkgen --schematic`` for the schematic).
 
 =================================== ======= ======= ======= ======= ======= =======
-Figure                              ss_cold         tt              ff_hot
+Figure                              ff_hot          tt              ss_cold
 ----------------------------------- --------------- --------------- ---------------
 \                                   schem.  layout  schem.  layout  schem.  layout
 =================================== ======= ======= ======= ======= ======= =======
-Start wait, samp_d to clk (ns)      3.72    5.73    2.36    3.66    1.85    2.83
-DAC wait, dacgo to clk (ns)         3.64    5.84    2.27    3.63    1.75    2.75
-Timeout at code 4 (ns)              3.33    5.36    2.28    3.60    1.96    3.00
-valid to rdy (ns)                   0.86    1.81    0.59    1.09    0.47    0.80
-Bit cycle (ns)                      5.69    9.12    3.59    5.59    2.79    4.23
-First conversion, to done (ns)      49.1    77.8    31.2    48.6    24.7    37.4
+Start wait, samp_d to clk (ns)      -       1.84    -       2.08    -       2.62   
+DAC wait, worst edge (ns)           -       1.85    -       2.07    -       2.61   
+Timeout at code 4 (ns)              -       2.06    -       2.41    -       3.58   
+valid to rdy (ns)                   -       0.49    -       0.66    -       1.03   
+Bit cycle (ns)                      -       3.25    -       3.92    -       5.69   
+First conversion, to done (ns)      -       27.92   -       33.42   -       48.08  
 =================================== ======= ======= ======= ======= ======= =======
 
-The bit cycle row of ``signoff run signoff/clkgen.toml`` reads 9.62 ns at
-ss_cold, 5.92 ns at tt and 4.49 ns at ff_hot against 8.75 ns, so it is
-missed at ss_cold. That configuration also extracts the kit cells that stand
-in for the logic and the comparator, which adds about 0.3 to 0.5 ns.
+The bit cycle row of ``signoff run signoff/clkgen.toml`` reads 5.69 ns at ss_cold, 3.92 ns at tt and 3.25 ns at ff_hot
+against 8.75 ns. That configuration also extracts the kit cells that stand in
+for the logic and the comparator.
