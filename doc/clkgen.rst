@@ -43,8 +43,8 @@ part of it.
 
 The gates still double their delay from ff_hot to ss, and they hold about
 0.4 ns of the wait at ff_hot. The wait is set at ff_hot, where it is shortest
-against the CDAC, and the slow corners end about 0.10 ns above the 2.6 ns
-target.
+against the CDAC. At ss_cold the waits end at the 2.6 ns target (start
+wait 2.62 ns), and at ss_hot about 0.1 ns above it.
 
 The table below gives the waits per corner. The DAC wait is the worst of the
 seven dacgo edges and the shortest is given with it.
@@ -85,8 +85,9 @@ Code   ff_hot   tt       ss_cold  ss_hot
 ====== ======== ======== ======== ========
 
 The clkgen_race bench steps valid across the timeout edge in 20 ps steps, and
-every step gave exactly one rdy edge (``signoff sim signoff/ocoslice.toml
-clkgen_race``, rows clkgen_single_rdy_min and clkgen_single_rdy_max).
+every step gave exactly one rdy edge at ss_cold (``signoff sim
+signoff/ocoslice.toml clkgen_race --corner ss_cold``, rows
+clkgen_single_rdy_min and clkgen_single_rdy_max).
 
 3 Layout
 --------
@@ -114,12 +115,12 @@ Figure                              ff_hot          tt              ss_cold
 ----------------------------------- --------------- --------------- ---------------
 \                                   schem.  layout  schem.  layout  schem.  layout
 =================================== ======= ======= ======= ======= ======= =======
-Start wait, samp_d to clk (ns)      -       1.84    -       2.08    -       2.62   
-DAC wait, worst edge (ns)           -       1.85    -       2.07    -       2.61   
-Timeout at code 4 (ns)              -       2.06    -       2.41    -       3.58   
-valid to rdy (ns)                   -       0.49    -       0.66    -       1.03   
-Bit cycle (ns)                      -       3.25    -       3.92    -       5.69   
-First conversion, to done (ns)      -       27.92   -       33.42   -       48.08  
+Start wait, samp_d to clk (ns)      1.55    1.84    1.74    2.08    2.12    2.62   
+DAC wait, worst edge (ns)           1.56    1.85    1.74    2.07    2.14    2.61   
+Timeout at code 4 (ns)              1.71    2.06    1.98    2.41    2.90    3.58   
+valid to rdy (ns)                   0.37    0.49    0.48    0.66    0.73    1.03   
+Bit cycle (ns)                      2.56    3.25    3.02    3.92    4.20    5.69   
+First conversion, to done (ns)      22.23   27.92   26.10   33.42   36.03   48.08  
 =================================== ======= ======= ======= ======= ======= =======
 
 The bit cycle row of ``signoff run signoff/clkgen.toml`` reads 5.69 ns at ss_cold, 3.92 ns at tt and 3.25 ns at ff_hot
