@@ -105,17 +105,4 @@ xvnb   vb    hn    vss   vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0
 xvnc   valid hpb   vc    vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xvnd   vc    hnb   vss   vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-cw_clkb   clkb   vss  4f
-cw_tail   tail   vss  3f
-cw_dp     dp     vss  1f
-cw_dn     dn     vss  1f
-cw_rawp   rawp   vss  2f
-cw_rawn   rawn   vss  2f
-cw_outp   outp   vss  2f
-cw_outn   outn   vss  2f
-cw_valid  valid  vss  1f
-
 .ends comparator
