@@ -41,7 +41,7 @@ $(BUILD)/sarlogic/sar_logic.spice: $(BUILD)/sarlogic/sar_logic.json scripts/netl
 # ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------
-layout: $(BUILD)/gds/clkgen.gds
+layout: $(BUILD)/gds/clkgen.gds $(BUILD)/gds/comparator.gds
 
 $(BUILD)/gds/clkgen.gds: layout/clkgen.tcl
 	mkdir -p $(@D)
@@ -49,9 +49,18 @@ $(BUILD)/gds/clkgen.gds: layout/clkgen.tcl
 	    || { tail -n 20 $(BUILD)/gds/clkgen.log; rm -f $@; exit 1; }
 	@grep '^clkgen:' $(BUILD)/gds/clkgen.log
 
-plots: doc/layout_clkgen.png
+$(BUILD)/gds/comparator.gds: layout/comparator.tcl
+	mkdir -p $(@D)
+	COMPARATOR_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/gds/comparator.log 2>&1 \
+	    || { tail -n 20 $(BUILD)/gds/comparator.log; rm -f $@; exit 1; }
+	@grep '^comparator:' $(BUILD)/gds/comparator.log
+
+plots: doc/layout_clkgen.png doc/layout_comparator.png
 
 doc/layout_clkgen.png: $(BUILD)/gds/clkgen.gds scripts/layout_png.py
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@
+
+doc/layout_comparator.png: $(BUILD)/gds/comparator.gds scripts/layout_png.py
 	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@
 
 # ------------------------------------------------------------------------------
