@@ -62,15 +62,18 @@ array set model {
     plvt  sky130_fd_pr__pfet_01v8_lvt
 }
 
-# Place a generator device with its diffusion centred on (x, y) and its gate
-# contacts on one side ("top" or "bottom"). The probe copy is made far away,
-# so that the search for its diffusion finds nothing else.
-proc mos {name kind w l x y side {nf 1} {cover 100}} {
+# Place a generator device with its diffusion centred on (x, y), facing the
+# gate channel on one side ("top" or "bottom"), with its gate contacts there
+# or, with a trailing "-", none. The probe copy is made far away, so that the
+# search for its diffusion finds nothing else.
+proc mos {name kind w l x y face {nf 1} {cover 100}} {
     global model dev
+    set side [string trimright $face -]
+    set contact [expr {$face eq $side}]
     set far [internal -500]
     box values $far $far $far $far
     magic::gencell sky130::$model($kind) $name w $w l $l nf $nf m 1 guard 0 \
-        topc [expr {$side eq "top"}] botc [expr {$side eq "bottom"}] \
+        topc [expr {$contact && $side eq "top"}] botc [expr {$contact && $side eq "bottom"}] \
         diffcov $cover viasrc $cover viadrn $cover
     select cell $name
     set outline [box values]
@@ -188,27 +191,38 @@ proc output {a k_a b k_b {y_jog ""}} {
     }
 }
 
-# One stage of the regeneration delay: P and N without their own gate
-# contacts, joined by a poly strap across the channel that carries a single
-# contact on the input side, and an output strap in metal1 on the other side.
-# This keeps each delay node to about a micron of wire, because the delay
-# line alone sets when the strong tail joins.
-proc delay_stage {p n} {
-    set x  [param $p x]
-    set y1 [top $n]
-    set y2 [bottom $p]
-    set y  [expr {($y1 + $y2) / 2.0}]
+# Inverter from a P and an N device without their own gate contacts: a poly
+# strap across the channel carries a single contact on the input side (dir
+# -1 for the left, 1 for the right) at y_tab, and the drains are joined by a
+# metal1 strap on the other side. Each node then carries about a micron of
+# wire, which matters on the delay line and the latch buffers, the most
+# sensitive nodes at ss_cold. Returns the contact's x.
+proc poly_inverter {p n dir y_tab rail_p rail_n} {
+    set x_tab [poly_gate $p $n $dir $y_tab]
+    set y1 [expr {min([top $n], [top $p])}]
+    set y2 [expr {max([bottom $n], [bottom $p])}]
+    set k_in  [expr {$dir < 0 ? 0 : 1}]
+    set k_out [expr {1 - $k_in}]
+    vwire metal1 [column $p $k_out] $y1 $y2 0.23
+    to_rail $p $k_in $rail_p
+    to_rail $n $k_in $rail_n
+    return $x_tab
+}
+
+# The shared gate alone: poly strap and its single contact
+proc poly_gate {p n dir y_tab} {
+    set x    [param $p x]
     set half [expr {[param $p l] / 2.0}]
+    set y1   [expr {min([top $n], [top $p])}]
+    set y2   [expr {max([bottom $n], [bottom $p])}]
+    set x_tab [expr {$x + $dir * ($half + 0.38)}]
     draw poly [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-    draw poly [expr {$x - 0.795}] [expr {$y - 0.165}] $x [expr {$y + 0.165}]
-    draw pc [expr {$x - 0.715}] [expr {$y - 0.085}] [expr {$x - 0.545}] [expr {$y + 0.085}]
-    draw locali [expr {$x - 0.795}] [expr {$y - 0.085}] [expr {$x - 0.465}] [expr {$y + 0.085}]
-    draw mcon [expr {$x - 0.715}] [expr {$y - 0.085}] [expr {$x - 0.545}] [expr {$y + 0.085}]
-    draw metal1 [expr {$x - 0.775}] [expr {$y - 0.115}] [expr {$x - 0.485}] [expr {$y + 0.115}]
-    vwire metal1 [column $p 1] $y1 $y2 0.23
-    to_rail $p 0 $::clock_vdd
-    to_rail $n 0 $::clock_vss
-    return $y
+    draw poly $x [expr {$y_tab - 0.165}] [expr {$x_tab + $dir * 0.165}] [expr {$y_tab + 0.165}]
+    draw pc [expr {$x_tab - 0.085}] [expr {$y_tab - 0.085}] [expr {$x_tab + 0.085}] [expr {$y_tab + 0.085}]
+    draw locali [expr {$x_tab - 0.165}] [expr {$y_tab - 0.085}] [expr {$x_tab + 0.165}] [expr {$y_tab + 0.085}]
+    draw mcon [expr {$x_tab - 0.085}] [expr {$y_tab - 0.085}] [expr {$x_tab + 0.085}] [expr {$y_tab + 0.085}]
+    draw metal1 [expr {$x_tab - 0.145}] [expr {$y_tab - 0.115}] [expr {$x_tab + 0.145}] [expr {$y_tab + 0.115}]
+    return $x_tab
 }
 
 # Tap strip: 0.17 um of tap diffusion under local interconnect, with
@@ -277,20 +291,20 @@ if {[catch {
         set o [expr {$side < 0 ? "n" : "p"}]
 
         # regeneration core: cross-coupled pairs
-        mos xcp$s plvt 4 0.35 [expr {1.8 * $side}] 2.65 bottom 4 50
-        mos xcn${s}a n 1.5 0.25 [expr {2.07 * $side}] -1.4 top 1 50
-        mos xcn${s}b n 1.5 0.25 [expr {1.53 * $side}] -1.4 top 1 50
+        mos xcp$s plvt 4 0.35 [expr {1.8 * $side}] 2.65 bottom 4 35
+        mos xcn${s}a n 1.5 0.25 [expr {2.07 * $side}] -1.4 top 1 35
+        mos xcn${s}b n 1.5 0.25 [expr {1.53 * $side}] -1.4 top 1 35
 
         # raw reset, buffers and the NOR half of the SR latch
         mos xrr$s n 1    0.15 [expr {3.25 * $side}] -1.15 top
-        mos xb${s}a p 1    0.15 [expr {4.4 * $side}]  1.15  bottom
-        mos xb${s}b n 0.65 0.15 [expr {4.4 * $side}]  -0.975 top
-        mos xb${s}c p 1    0.15 [expr {5.6 * $side}]  1.15  bottom
-        mos xb${s}d n 0.5  0.15 [expr {5.6 * $side}]  -0.9  top
-        mos xl${o}a p 2    0.15 [expr {6.7 * $side}]  1.65  bottom
-        mos xl${o}b p 2    0.15 [expr {7.75 * $side}] 1.65  bottom
-        mos xl${o}c n 0.65 0.15 [expr {6.7 * $side}]  -0.975 top
-        mos xl${o}d n 0.65 0.15 [expr {7.75 * $side}] -0.975 top
+        mos xb${s}a p 1    0.15 [expr {4.4 * $side}]  1.15  bottom-
+        mos xb${s}b n 0.65 0.15 [expr {4.4 * $side}]  -0.975 top-
+        mos xb${s}c p 1    0.15 [expr {5.6 * $side}]  1.15  bottom-
+        mos xb${s}d n 0.5  0.15 [expr {5.6 * $side}]  -0.9  top-
+        mos xl${o}a p 2    0.15 [expr {6.7 * $side}]  1.65  bottom-
+        mos xl${o}b p 2    0.15 [expr {7.75 * $side}] 1.65  bottom-
+        mos xl${o}c n 0.65 0.15 [expr {6.7 * $side}]  -0.975 top-
+        mos xl${o}d n 0.65 0.15 [expr {7.75 * $side}] -0.975 top-
     }
 
     # ------------------------------------------------------------------------------
@@ -307,7 +321,7 @@ if {[catch {
     set row_upper 24.24
     foreach {row y side order} [list lower $row_lower top {p n p n} upper $row_upper bottom {n p n p}] {
         foreach u $units device $order {
-            mos xin${device}_${row}_[lsearch $units $u] plvt 7.5 0.5 $u $y $side 2 50
+            mos xin${device}_${row}_[lsearch $units $u] plvt 7.5 0.5 $u $y $side 2 35
         }
         mos xdummy_${row}_l plvt 7.5 0.5 -4.125 $y $side
         mos xdummy_${row}_r plvt 7.5 0.5 4.125 $y $side
@@ -325,8 +339,8 @@ if {[catch {
     mos xckpb   p 1.5 0.15 -2.28 9.4  bottom
     mos xckn    n 1.5 0.15 -2.72 6.6  top
     foreach stage {1 2 3 4} x {2.8 4.16 5.52 6.88} {
-        mos xdl${stage}p p 0.84 0.5 $x 8.57 none
-        mos xdl${stage}n n 0.42 0.5 $x 7.14 none
+        mos xdl${stage}p p 0.84 0.5 $x 8.57 bottom-
+        mos xdl${stage}n n 0.42 0.5 $x 7.14 top-
     }
     mos xtailsa p 1.5 0.15 8.11 9.4 bottom
     mos xtailsb p 1.5 0.15 8.55 9.4 bottom
@@ -412,24 +426,17 @@ if {[catch {
         via23 [expr {3.8 * $side}] -1.25
         via34 [expr {3.8 * $side}] -1.25
 
-        # latch input buffers
-        foreach upper "xb${s}a xb${s}c" lower "xb${s}b xb${s}d" {
-            strap $upper $lower
-            output $upper $outer $lower $outer
-            to_rail $upper $inner $band_vdd
-            to_rail $lower $inner $band_vss
-        }
-        landing [expr {4.4 * $side}] [expr {3.95 * $side}] 0.1
-        hwire metal2 [expr {3.95 * $side}] [expr {2.44 * $side}] 0.1 0.2
-        landing [expr {5.6 * $side}] [expr {5.15 * $side}] 0.1
-        hwire metal2 [column xb${s}a $outer] [expr {5.15 * $side}] 0.1 0.2
+        # latch input buffers, the raw node arriving in metal2 on the first
+        set x_tab [poly_inverter xb${s}a xb${s}b [expr {-$side}] 0.15 $band_vdd $band_vss]
+        via12 $x_tab 0.15
+        hwire metal2 $x_tab [expr {2.44 * $side}] 0.15 0.2
+        set x_tab [poly_inverter xb${s}c xb${s}d [expr {-$side}] 0 $band_vdd $band_vss]
+        hwire metal1 [column xb${s}a $outer] $x_tab 0 0.23
 
         # NOR half: the set (or reset) finger next to the buffers, the other
         # output's finger outside it
-        strap xl${o}a xl${o}c
-        strap xl${o}b xl${o}d
-        landing [expr {6.7 * $side}] [expr {6.25 * $side}] 0.1
-        hwire metal2 [column xb${s}c $outer] [expr {6.25 * $side}] 0.1 0.2
+        set x_tab [poly_gate xl${o}a xl${o}c [expr {-$side}] 0]
+        hwire metal1 [column xb${s}c $outer] $x_tab 0 0.23
         to_rail xl${o}a $inner $band_vdd
         to_rail xl${o}c $inner $band_vss
         to_rail xl${o}d $outer $band_vss
@@ -445,9 +452,11 @@ if {[catch {
         set y_in  [expr {$side < 0 ? 1.5 : -2.0}]
         vwire metal2 $x_out [expr {min($y_out, -0.81)}] [expr {max($y_out, 0.81)}] 0.2
         via23 $x_out $y_out
-        landing [expr {7.75 * $side}] [expr {8.4 * $side}] 0.1
-        vwire metal2 [expr {8.4 * $side}] 0.1 $y_in 0.2
-        via23 [expr {8.4 * $side}] $y_in
+        set x_tab [poly_gate xl${o}b xl${o}d $side 0]
+        hwire metal1 $x_tab [expr {8.58 * $side}] 0 0.23
+        via12 [expr {8.45 * $side}] 0
+        vwire metal2 [expr {8.45 * $side}] 0 $y_in 0.2
+        via23 [expr {8.45 * $side}] $y_in
     }
 
     # cross coupling and the latch outputs in metal3, outp over the P row and
@@ -460,8 +469,8 @@ if {[catch {
     via23 -1.8 -0.375
     via23 1.16 -0.375
     hwire metal3 -1.8 1.16 -0.375 0.3
-    hwire metal3 -8.4 7.97 1.5 0.3
-    hwire metal3 -7.97 8.4 -2.0 0.3
+    hwire metal3 -8.45 7.97 1.5 0.3
+    hwire metal3 -7.97 8.45 -2.0 0.3
 
     # clkb for the raw resets, down from the clock row and across the core in
     # metal4, clear of the metal3 raw and outn tracks
@@ -472,8 +481,8 @@ if {[catch {
     # Input pair wiring
     # ------------------------------------------------------------------------------
     # metal2 rails over each row: tail at the channel's far side, dp and dn
-    set bars [list lower [list tail [expr {$row_lower + 1.2}] n [expr {$row_lower + 0.3}] p [expr {$row_lower - 0.3}]] \
-        upper [list tail [expr {$row_upper - 1.2}] n [expr {$row_upper - 0.3}] p [expr {$row_upper + 0.3}]]]
+    set bars [list lower [list tail [expr {$row_lower + 0.9}] n [expr {$row_lower + 0.3}] p [expr {$row_lower - 0.3}]] \
+        upper [list tail [expr {$row_upper - 0.9}] n [expr {$row_upper - 0.3}] p [expr {$row_upper + 0.3}]]]
     set bus {n 19.72 p 19.27}
     foreach row {lower upper} {
         set y_pad [pad_y xdummy_${row}_l]
@@ -552,13 +561,15 @@ if {[catch {
 
     # regeneration delay from clkb to clkd, and the strong tail switch at its
     # end, whose long tail wire costs little
+    set y 7.75
     foreach stage {1 2 3 4} {
-        set y [delay_stage xdl${stage}p xdl${stage}n]
-        if {$stage > 1} {
-            hwire metal1 [column xdl[expr {$stage - 1}]p 1] [expr {[param xdl${stage}p x] - 0.485}] $y 0.23
+        set x_tab [poly_inverter xdl${stage}p xdl${stage}n -1 $y $clock_vdd $clock_vss]
+        if {$stage == 1} {
+            set x_in $x_tab
+        } else {
+            hwire metal1 [column xdl[expr {$stage - 1}]p 1] $x_tab $y 0.23
         }
     }
-    set x_in [expr {[param xdl1p x] - 0.63}]
     via12 $x_in $y
     hwire metal2 [column xckpa 1] $x_in $y 0.2
 
