@@ -76,6 +76,11 @@ xrb_n     rb_out   rep_in  0        0        sky130_fd_pr__nfet_01v8      w=0.65
 xrt_p     rt_out   rep_in  vdd_aux  vdd_aux  sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58
 xrt_n     rt_out   rep_in  0        0        sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.12  as=0.12  pd=1.42  ps=1.42
 
+* The balanced operating point is unstable. An extracted comparator is not
+* mirror-exact, and from the default start its operating point falls into a
+* decision, so the search starts from mid-supply on the raw nodes.
+.nodeset v(xcin_eval.rawp)={vdd/2} v(xcin_eval.rawn)={vdd/2}
+
 * ------------------------------------------------------------------------------
 * Control
 * ------------------------------------------------------------------------------
