@@ -527,7 +527,8 @@ if {[catch {
     foreach y [list 4.95 6.6 [dict get $bars lower n] [dict get $bars upper n]] { via23 -1.9 $y }
     foreach y [list 4.95 6.6 [dict get $bars lower p] [dict get $bars upper p]] { via23 1.9 $y }
     foreach y [list 9.9 [dict get $bars lower tail] [dict get $bars upper tail]] { via23 0 $y }
-    vwire metal3 -1.9 4.95 [dict get $bars upper n] 0.3
+    # both links run to the higher of the two upper rails, so that they match
+    vwire metal3 -1.9 4.95 [dict get $bars upper p] 0.3
     vwire metal3 1.9 4.95 [dict get $bars upper p] 0.3
     vwire metal3 0 9.9 [dict get $bars upper tail] 0.3
 
