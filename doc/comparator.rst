@@ -1,0 +1,105 @@
+.. ==============================================================================
+.. comparator.rst -- drawn comparator and its extracted figures
+.. ==============================================================================
+
+StrongArm comparator
+====================
+
+The comparator is a PMOS-input StrongArm whose second tail switch joins after
+a four-stage delay line, followed by an SR latch behind two inverters on each
+raw node and a valid detector made of two threshold inverters and an XOR
+(``circuits/comparator.spice``). The cell is drawn by ``layout/comparator.tcl``
+from the kit's device generators and measures 20.0 um by 37.9 um (757 um2),
+with 128 fF of wiring capacitance (``signoff run signoff/comparator.toml``).
+
+1 Layout
+--------
+
+From the bottom, the cell holds the valid detector, the latch band with the
+regeneration core at its centre, the clock row and the two rows of the input
+pair. In every row the P devices face the N devices across a gate channel, and
+the supply taps run along the outer sides. The cell is mirrored about its
+vertical axis wherever the two halves of the comparator meet, with the p-side
+nets on the left: the cross-coupled PMOS and NMOS pairs, the raw resets, the
+latch buffers, the NOR halves and the threshold inverters. dp and dn reach the
+core on mirrored metal3 links, and rawp and rawn cross the core on metal3
+tracks of equal length.
+
+Each row of the input pair holds four two-finger units of 7.5 um fingers,
+xinn and xinp alternating, in the opposite order in the lower row, so that
+both devices have their centroid at the cell centre and the mirror image
+exchanges them. A dummy finger on its own diffusion, tied to vdd, ends each
+row. The contacts of the pair and of the cross-coupled devices cover the
+middle 35% of each finger. The delay line, the latch buffers and the NOR
+halves have a single gate contact each, on a poly strap across the channel.
+The reasons are given in ``doc/notes/comparator-wire-load.md``. The picture is
+written by ``make plots``.
+
+.. image:: layout_comparator.png
+
+The table below lists the nets labelled in the cell. The internal nets are
+labelled so that benches can probe them in the extracted netlist.
+
+========== ======== ==================================================
+Net        Layer    Where
+========== ======== ==================================================
+inp, inn   metal2   buses in the channel between the pair rows
+clk        metal2   left end of the clock row
+outp       metal3   track over the latch band's P row
+outn       metal3   track over the latch band's N row
+valid      metal2   XOR in the valid detector
+vdd, vss   metal2   rails at both edges of the cell
+rawp, rawn metal2   drain loops of the cross-coupled pairs
+dp, dn     metal3   links from the pair rows to the core
+========== ======== ==================================================
+
+2 Decision time
+---------------
+
+The cell's row is the decision at 1 LSB (4.1 mV) and 0.64 V common mode,
+each polarity from the opposite latch state, with the inputs through 1 kohm
+and the CDAC's MIM, the clock from a kit inverter and 25 fF on each output
+(``benches/comp_cell.sp``). The figure is the slower polarity from clk rise
+to the correct output crossing half the supply. A wrong or missing decision
+reads as the 4 ns evaluation window. The limit is 3.0 ns, the clock
+generator's timeout budget. The table below gives the figure from ``signoff
+run signoff/comparator.toml`` on the extracted cell, and from ``signoff sim
+signoff/comparator.toml comp_cell --schematic`` on the schematic.
+
+================ ======= ======= =======
+Netlist          ss_cold tt      ff_hot
+================ ======= ======= =======
+Schematic (ns)   2.45    1.52    1.25
+Extracted (ns)   2.93    1.80    1.47
+================ ======= ======= =======
+
+The planted fault ``tests/faults/comparator_latch_load.patch`` draws a metal2
+plate on rawp alone. It turns the 1 LSB decision at every corner, so the row
+reads 4 ns.
+
+3 Extracted against schematic
+-----------------------------
+
+The table below compares the slice's comparator bench on the two netlists
+(``signoff sim signoff/ocoslice.toml comp_decision --corner C``, with and
+without ``--schematic``). The decision time runs from clk rise to valid rise
+after a reset from the balanced state. The detector threshold comes from a
+replica in the bench and does not depend on the layout.
+
+=============================== ======= ======= ======= ======= ======= =======
+Figure                          ss_cold         tt              ff_hot
+------------------------------- --------------- --------------- ---------------
+\                               schem.  layout  schem.  layout  schem.  layout
+=============================== ======= ======= ======= ======= ======= =======
+Decision time to valid (ns)     2.44    2.99    1.63    1.98    1.61    1.89
+Metastable level (V)            0.848   0.863   0.932   0.940   1.019   1.019
+Detector threshold (V)          0.946   0.946   1.171   1.171   1.414   1.414
+Input capacitance, reset (fF)   51.7    58.4    47.0    53.7    43.9    50.5
+Reset time (ns)                 0.26    0.29    0.33    0.36    0.36    0.39
+=============================== ======= ======= ======= ======= ======= =======
+
+The detector threshold stays above the metastable level at every corner, by
+83 mV at ss_cold. The input buses and the pair's gate contacts add about
+6.7 fF to each input in reset. At ss_cold valid rises 2.99 ns after clk,
+0.4 ns before the 3.38 ns timeout that the clock generator's schematic gives
+at code 4 (``doc/clkgen.rst``).
