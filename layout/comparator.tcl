@@ -150,8 +150,8 @@ proc to_rail {name k y} {
 }
 
 # Gate strap of a P and an N device facing each other across a channel
-proc strap {a b {x ""}} {
-    if {$x eq ""} { set x [param $a x] }
+proc strap {a b} {
+    set x  [param $a x]
     set y1 [expr {min([pad_y $a], [pad_y $b]) - 0.115}]
     set y2 [expr {max([pad_y $a], [pad_y $b]) + 0.115}]
     set width [expr {max(0.29, [param $a l] - 0.04, [param $b l] - 0.04)}]
@@ -253,11 +253,11 @@ proc pin {net layer x1 y1 x2 y2 {index 0}} {
 if {[catch {
 
     if {[info exists env(COMPARATOR_GDS)]} {
-        set output $env(COMPARATOR_GDS)
+        set gds_file $env(COMPARATOR_GDS)
     } else {
-        set output build/gds/comparator.gds
+        set gds_file build/gds/comparator.gds
     }
-    file mkdir [file dirname $output]
+    file mkdir [file dirname $gds_file]
 
     drc off
     units internal
@@ -290,7 +290,10 @@ if {[catch {
         set s [expr {$side < 0 ? "p" : "n"}]
         set o [expr {$side < 0 ? "n" : "p"}]
 
-        # regeneration core: cross-coupled pairs
+        # Regeneration core. The contacts of the core and of the input pair
+        # cover the middle 35% of each finger: full-length contact columns
+        # coupled the drains to their gates and sources and cost 50 ps at
+        # ss_cold, against about 0.1 kohm of diffusion on each side.
         mos xcp$s plvt 4 0.35 [expr {1.8 * $side}] 2.65 bottom 4 35
         mos xcn${s}a n 1.5 0.25 [expr {2.07 * $side}] -1.4 top 1 35
         mos xcn${s}b n 1.5 0.25 [expr {1.53 * $side}] -1.4 top 1 35
@@ -313,9 +316,9 @@ if {[catch {
     # Two rows of four two-finger units, xinn (A) and xinp (B) alternating, B A
     # B A in the lower row, so that the centroids meet and the left-right
     # mirror image exchanges the two devices. A dummy finger ends each row.
-    # The dummies stand on their own diffusion, tied to vdd: tied to tail
-    # through a shared source, their gate-to-well capacitance loaded tail and
-    # cost 90 ps of decision time at ss_cold.
+    # The dummies stand on their own diffusion and are tied to vdd. Tied to
+    # tail through a shared source, their gate-to-well capacitance loaded tail
+    # and cost 90 ps of decision time at ss_cold.
     set units {-2.37 -0.79 0.79 2.37}
     set row_lower 14.75
     set row_upper 24.24
@@ -480,7 +483,7 @@ if {[catch {
     # ------------------------------------------------------------------------------
     # Input pair wiring
     # ------------------------------------------------------------------------------
-    # metal2 rails over each row: tail at the channel's far side, dp and dn
+    # metal2 rails over each row for tail, dp and dn, tail nearest the channel
     set bars [list lower [list tail [expr {$row_lower + 0.9}] n [expr {$row_lower + 0.3}] p [expr {$row_lower - 0.3}]] \
         upper [list tail [expr {$row_upper - 0.9}] n [expr {$row_upper - 0.3}] p [expr {$row_upper + 0.3}]]]
     set bus {n 19.72 p 19.27}
@@ -535,7 +538,7 @@ if {[catch {
     # ------------------------------------------------------------------------------
     # Clock row wiring
     # ------------------------------------------------------------------------------
-    # tail switches and dp, dn resets; clkb runs along the channel
+    # tail switches and dp, dn resets, with clkb along the channel
     strap xtailw xrdp
     to_rail xtailw 0 $clock_vdd
     via12 [column xtailw 1] 9.9
@@ -698,8 +701,8 @@ if {[catch {
         exit 1
     }
 
-    gds write $output
-    puts "comparator: wrote $output"
+    gds write $gds_file
+    puts "comparator: wrote $gds_file"
     quit -noprompt
 
 } message]} {

@@ -35,4 +35,4 @@ The committed layout gives 2.93 ns at ss_cold, 1.80 ns at tt and 1.47 ns at ff_h
 
 ## 4 Caveats
 
-The extraction (parasitics "c") does not see the diffusion resistance that the partial contacts add. By hand, from the kit's 197 ohm/sq pdiff at tt, it is about 0.12 kohm on each side of an input finger, small next to the finger's 1/gm of several kohm. The valid output is slower than the latch outputs: comp_decision gives 2.99 ns from clk rise to valid at ss_cold on the extracted cell, against 2.44 ns on the schematic.
+The extraction (parasitics "c") does not see the diffusion resistance that the partial contacts add. By hand, from the kit's 197 ohm/sq pdiff at tt, it is about 0.12 kohm on each side of an input finger, small next to the finger's 1/gm of several kohm. The valid output has no row here: comp_decision gives 2.99 ns from clk rise to valid at ss_cold on the extracted cell, against 2.44 ns on the schematic.
