@@ -26,9 +26,7 @@ comp_cell -- comparator decision time at 1 LSB from the opposite state
 * CDAC top plate, kit MIM side in um (about 1.4 pF)
 .param top_side = 26.5
 .csparam vhalf  = {vdd/2}
-.csparam t_rst  = {t_reset}
 .csparam t_win  = {t_eval}
-.csparam t_per  = {t_cycle}
 .csparam t_end  = {t_stop}
 
 * ------------------------------------------------------------------------------
@@ -45,7 +43,6 @@ vdiff    diff     0        pwl(0 {-vbig}
 +                              {1*t_cycle} {-vbig} {1*t_cycle+t_edge} {vid}
 +                              {2*t_cycle} {vid}   {2*t_cycle+t_edge} {vbig}
 +                              {3*t_cycle} {vbig}  {3*t_cycle+t_edge} {-vid})
-rdiff    diff     0        1meg
 binp_src inp_src  0        v = {vicm} + v(diff)/2
 binn_src inn_src  0        v = {vicm} - v(diff)/2
 
