@@ -19,6 +19,10 @@ clkgen race testbench
 .param t_on   = 1                            $ valid pulse start, set per step
 .param t_edge = 100p                         $ valid rise and fall time
 .param t_high = 200p                         $ 300 ps wide at half swing
+* The second clk rise comes near 26 ns at ss, 125 C, 1.62 V, so the run
+* reaches 32 ns.
+.param t_stop = 32n
+.csparam t_end = {t_stop}
 
 * ------------------------------------------------------------------------------
 * Sources
@@ -73,7 +77,7 @@ save clk rdy vdd
 * Reference run, no valid pulse, so the first cycle ends on the timeout.
 * Values kept from run to run are shell variables, because each tran
 * starts a new plot.
-tran 10p 26n 0 10p
+tran 10p $&t_end 0 10p
 let vmid = v(vdd)[0]/2
 meas tran tref_r when v(clk)=$&vmid rise=1
 meas tran tref_f when v(clk)=$&vmid fall=1
@@ -91,7 +95,7 @@ foreach delta_ps -200 -180 -160 -140 -120 -100 -80 -60 -40 -20 0 20 40 60 80 100
   let ton = $t_clk + $t_out + $delta_ps*1e-12 - 50e-12
   alterparam t_on = $&ton
   reset
-  tran 10p 26n 0 10p
+  tran 10p $&t_end 0 10p
   let vmid = v(vdd)[0]/2
   meas tran tc1 when v(clk)=$&vmid rise=1
   meas tran tc2 when v(clk)=$&vmid rise=2
