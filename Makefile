@@ -11,7 +11,7 @@ PYTHON   = $(VENV)/bin/python
 export PATH   := $(abspath $(VENV))/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: all sarlogic test convert signoff clean
+.PHONY: all sarlogic test convert signoff crossings timeout-table clean
 
 all: sarlogic
 
@@ -52,6 +52,64 @@ convert: sarlogic
 
 signoff: sarlogic
 	signoff run signoff/ocoslice.toml
+
+# ------------------------------------------------------------------------------
+# Sweeps
+# ------------------------------------------------------------------------------
+# Every signoff sim call runs at most three simulations at once (-j 3), and
+# the calls run one after another. A call exits non-zero when a figure misses
+# its row, so the loops go on, and the table script fails on any run that
+# left no figures.
+SIM_CORES     = 3
+CROSSINGS     = ss_hot_low ff_cold_high ff_hot_low sf_cold_low fs_cold_low tt_rc_high tt_rc_low
+BLOCK_BENCHES = sampler cdac_settle comp_decision comp_noise clkgen clkgen_race
+SLICE_INPUTS  = -0.495,-0.387,-0.261 -0.144,-0.052,-0.0013 0.0,0.0091,0.068 0.183,0.316,0.495
+CROSS_INPUTS  = -0.495 -0.0013 0.0 0.495
+CROSS_GROUPS  = ff_cold_high,ff_hot_low,sf_cold_low fs_cold_low,tt_rc_high,tt_rc_low
+TIMEOUT_CORNERS = tt ss_cold ff_hot ss_hot_low
+CODE_GROUPS   = 0,1,2 3,4,5 6,7
+
+# blocks at every crossing, the slice at all inputs at ss_hot_low and at four
+# elsewhere; table in build/crossings/table.rst
+crossings: sarlogic
+	rm -rf $(BUILD)/crossings
+	mkdir -p $(BUILD)/crossings
+	for corner in $(CROSSINGS); do \
+	    signoff sim sweeps/crossings.toml $(BLOCK_BENCHES) --corner $$corner -j $(SIM_CORES) \
+	        --out $(BUILD)/crossings/blocks-$$corner >> $(BUILD)/crossings/sim.log 2>&1 || true; \
+	done
+	index=0; for inputs in $(SLICE_INPUTS); do \
+	    index=$$((index + 1)); \
+	    signoff sim sweeps/crossings.toml slice --corner ss_hot_low --at vin=$$inputs -j $(SIM_CORES) \
+	        --out $(BUILD)/crossings/slice-ss_hot_low-$$index >> $(BUILD)/crossings/sim.log 2>&1 || true; \
+	done
+	index=0; for vin in $(CROSS_INPUTS); do for corners in $(CROSS_GROUPS); do \
+	    index=$$((index + 1)); \
+	    signoff sim sweeps/crossings.toml slice --corner $$corners --at vin=$$vin -j $(SIM_CORES) \
+	        --out $(BUILD)/crossings/slice-$$index >> $(BUILD)/crossings/sim.log 2>&1 || true; \
+	done; done
+	$(PYTHON) scripts/crossings_table.py sweeps/crossings.toml $(BUILD)/crossings \
+	    --output $(BUILD)/crossings/table.rst
+
+# conversion time per timeout code at vin = 0 and -0.0013, and the smallest
+# input resolved within each code's timeout; table in build/timeout/table.rst
+timeout-table: sarlogic
+	rm -rf $(BUILD)/timeout
+	mkdir -p $(BUILD)/timeout
+	for corners in tt,ss_cold,ff_hot ss_hot_low; do \
+	    signoff sim sweeps/timeout.toml clkgen --corner $$corners -j $(SIM_CORES) \
+	        --out $(BUILD)/timeout/clkgen-$$corners >> $(BUILD)/timeout/sim.log 2>&1 || true; \
+	done
+	for corner in $(TIMEOUT_CORNERS); do for codes in $(CODE_GROUPS); do \
+	    signoff sim sweeps/timeout.toml comp_resolve --corner $$corner --at code=$$codes -j $(SIM_CORES) \
+	        --out $(BUILD)/timeout/resolve-$$corner-$$codes >> $(BUILD)/timeout/sim.log 2>&1 || true; \
+	done; done
+	for corner in $(TIMEOUT_CORNERS); do for vin in 0.0 -0.0013; do for codes in $(CODE_GROUPS); do \
+	    signoff sim sweeps/timeout.toml slice --corner $$corner --at vin=$$vin --at code=$$codes -j $(SIM_CORES) \
+	        --out $(BUILD)/timeout/slice-$$corner$$vin-$$codes >> $(BUILD)/timeout/sim.log 2>&1 || true; \
+	done; done; done
+	$(PYTHON) scripts/timeout_table.py sweeps/timeout.toml $(BUILD)/timeout \
+	    --output $(BUILD)/timeout/table.rst
 
 clean:
 	rm -rf $(BUILD)

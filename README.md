@@ -77,6 +77,12 @@ The two commands below set up and run on a fresh clone:
     make convert    # the twelve DC conversions at tt, with their codes
     make test       # the unit tests of the measurement and netlist code
 
+Two longer sweeps are make targets, each using three cores and writing its
+table under `build/`:
+
+    make crossings       # every block and the slice at the crossed corners
+    make timeout-table   # conversion time and resolution per timeout code
+
 `make signoff` runs the whole configuration at every corner, and `.ci/run`
 is the continuous-integration entry.
 
@@ -88,7 +94,8 @@ is the continuous-integration entry.
 | rtl | sar_logic.sv and its Yosys script |
 | benches | ngspice decks, one a row group, and the slice's post-processing |
 | model | the waveform reader and the ideal transfer (the error model comes later) |
-| scripts | the netlist writer for the synthesized logic |
-| signoff | the configuration, the locked limits and the pending list |
-| doc | design review and design notes |
+| scripts | the netlist writer for the synthesized logic, and the sweep tables |
+| signoff | the configurations, the locked limits and the pending list |
+| sweeps | configurations of the crossed-corner and timeout-code sweeps |
+| doc | block datasheets, the crossed corners, design review and design notes |
 | tests | unit tests and their inputs |
