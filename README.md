@@ -77,8 +77,15 @@ The two commands below set up and run on a fresh clone:
     make convert    # the twelve DC conversions at tt, with their codes
     make test       # the unit tests of the measurement and netlist code
 
-`make layout` draws the clock generator with Magic into
-`build/gds/clkgen.gds`, and `make plots` renders its picture into `doc/`.
+`make layout` draws the clock generator and the comparator with Magic into
+`build/gds/`, and `make plots` renders their pictures into `doc/`. The
+longer sweeps are make targets that write their tables under `build/`:
+
+    make crossings       # every block and the slice at the crossed corners
+    make timeout-table   # conversion time and resolution per timeout code
+    make offset-300      # comparator offset and drift over 300 seeds
+    make slice-mismatch  # the slice at four inputs over ten seeds
+
 `make signoff` runs the whole configuration at every corner, and `.ci/run`
 is the continuous-integration entry.
 
@@ -91,7 +98,8 @@ is the continuous-integration entry.
 | layout | Magic scripts of the drawn blocks |
 | benches | ngspice decks, one a row group, and the slice's post-processing |
 | model | the waveform reader and the ideal transfer (the error model comes later) |
-| scripts | the netlist writer for the synthesized logic, and the layout picture |
+| scripts | the netlist writer for the synthesized logic, the layout picture and the sweep tables |
 | signoff | the configurations, the locked limits and the pending list |
-| doc | design review and design notes |
+| sweeps | configurations of the crossed-corner and timeout-code sweeps |
+| doc | block datasheets, the crossed corners, design review and design notes |
 | tests | unit tests and their inputs |
