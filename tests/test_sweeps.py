@@ -17,11 +17,13 @@ CORNERS = {"ss": {}, "ss_hot_low": {}, "tt": {}}
 # ------------------------------------------------------------------------------
 # Configurations
 # ------------------------------------------------------------------------------
-def test_shared_blocks_match_the_main_configuration():
-    main = tomllib.loads((ROOT / "signoff/ocoslice.toml").read_text())
-    shared = tomllib.loads((ROOT / "signoff/parts/blocks.toml").read_text())
-    for key in ("library", "cell", "bench"):
-        assert shared[key] == main[key], f"signoff/parts/blocks.toml [{key}] differs from signoff/ocoslice.toml"
+def test_every_configuration_takes_the_blocks_from_one_file():
+    for path in ("signoff/ocoslice.toml", "signoff/crossings.toml", "sweeps/crossings.toml", "sweeps/timeout.toml"):
+        config = tomllib.loads((ROOT / path).read_text())
+        included = config.get("include", [])
+        assert "signoff/parts/blocks.toml" in ([included] if isinstance(included, str) else included), path
+        for key in ("library", "cell", "bench"):
+            assert key not in config or path.startswith("sweeps/timeout"), f"{path} has its own [{key}]"
 
 
 def test_crossing_rows_carry_the_locked_bounds(monkeypatch):
