@@ -91,8 +91,9 @@ crossings: sarlogic
 	$(PYTHON) scripts/crossings_table.py sweeps/crossings.toml $(BUILD)/crossings \
 	    --output $(BUILD)/crossings/table.rst
 
-# conversion time per timeout code at vin = 0 and -0.0013, and the smallest
-# input resolved within each code's timeout; table in build/timeout/table.rst
+# conversion time per timeout code at vin = 0 and -0.0013, the twelve inputs at
+# code 4 for the longest ordinary decision, and the smallest input resolved
+# within each code's timeout; table in build/timeout/table.rst
 timeout-table: sarlogic
 	rm -rf $(BUILD)/timeout
 	mkdir -p $(BUILD)/timeout
@@ -104,10 +105,19 @@ timeout-table: sarlogic
 	    signoff sim sweeps/timeout.toml comp_resolve --corner $$corner --at code=$$codes -j $(SIM_CORES) \
 	        --out $(BUILD)/timeout/resolve-$$corner-$$codes >> $(BUILD)/timeout/sim.log 2>&1 || true; \
 	done; done
-	for corner in $(TIMEOUT_CORNERS); do for vin in 0.0 -0.0013; do for codes in $(CODE_GROUPS); do \
-	    signoff sim sweeps/timeout.toml slice --corner $$corner --at vin=$$vin --at code=$$codes -j $(SIM_CORES) \
-	        --out $(BUILD)/timeout/slice-$$corner$$vin-$$codes >> $(BUILD)/timeout/sim.log 2>&1 || true; \
-	done; done; done
+	for corner in $(TIMEOUT_CORNERS); do index=0; for inputs in $(SLICE_INPUTS); do \
+	    index=$$((index + 1)); \
+	    signoff sim sweeps/timeout.toml slice --corner $$corner --at vin=$$inputs --at code=4 -j $(SIM_CORES) \
+	        --out $(BUILD)/timeout/slice-$$corner-code4-$$index >> $(BUILD)/timeout/sim.log 2>&1 || true; \
+	done; done
+	for corner in $(TIMEOUT_CORNERS); do \
+	    for vin in 0.0 -0.0013; do for codes in 0,1,2 3,5,6; do \
+	        signoff sim sweeps/timeout.toml slice --corner $$corner --at vin=$$vin --at code=$$codes -j $(SIM_CORES) \
+	            --out $(BUILD)/timeout/slice-$$corner$$vin-$$codes >> $(BUILD)/timeout/sim.log 2>&1 || true; \
+	    done; done; \
+	    signoff sim sweeps/timeout.toml slice --corner $$corner --at vin=0.0,-0.0013 --at code=7 -j $(SIM_CORES) \
+	        --out $(BUILD)/timeout/slice-$$corner-code7 >> $(BUILD)/timeout/sim.log 2>&1 || true; \
+	done
 	$(PYTHON) scripts/timeout_table.py sweeps/timeout.toml $(BUILD)/timeout \
 	    --output $(BUILD)/timeout/table.rst
 

@@ -103,12 +103,18 @@ def find(runs, bench, corner, **conditions):
 
 
 def faults(log_path):
-    """Lines of a signoff sim log that report a failed run or an error."""
+    """Lines of a signoff sim log that report a failed run or an error.
+
+    Row verdicts are left out: a row whose figure no bench prints (a locked
+    row on a model not built yet) is no failed run, and a row that a failed
+    run leaves open comes with that run's own line.
+    """
     path = Path(log_path)
     if not path.exists():
         return [f"{log_path} is missing"]
     return [line for line in path.read_text(errors="replace").splitlines()
-            if "; see " in line or line.startswith("SIGNOFF ERROR") or "runs failed" in line]
+            if not line.startswith("row ")
+            and ("; see " in line or line.startswith("SIGNOFF ERROR") or "runs failed" in line)]
 
 
 # ------------------------------------------------------------------------------

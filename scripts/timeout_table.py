@@ -19,6 +19,7 @@ LSB_MV = 4.1
 RESOLVE_SHARE = 0.25
 CLEARANCE = 1.10
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot_low")
+TWELVE = 12
 
 
 # ------------------------------------------------------------------------------
@@ -40,16 +41,29 @@ def collect(runs):
             entry["at_top"] = one(resolve, "resolved_at_top")
             entry["at_floor"] = one(resolve, "resolved_at_floor")
             entry["preset_misses"] = one(resolve, "preset_misses")
-            ordinary = []
             for vin in INPUTS:
                 conversion = find(runs, "slice", corner, code=code, vin=vin)
                 entry[f"t_conv {vin}"] = one(conversion, "t_conv_ns")
                 entry[f"error {vin}"] = one(conversion, "code_error_lsb")
                 entry[f"first {vin}"] = one(conversion, "eval_d7_ns")
-                ordinary += [one(conversion, f"eval_d{bit}_ns") for bit in range(7)]
-            entry["ordinary"] = max(ordinary) if ordinary and None not in ordinary else None
             figures[corner, code] = entry
     return figures
+
+
+def longest_ordinary(runs, corner):
+    """Longest clk high time at code 4 over the twelve inputs, leaving out
+    the first decision at the inputs that are made to approach the timeout.
+    None unless all twelve ran."""
+    conversions = find(runs, "slice", corner, code=4)
+    values = []
+    for run in conversions:
+        for bit in range(8):
+            if bit == 7 and any(abs(run.conditions.get("vin", 1) - vin) < 1e-9 for vin in INPUTS):
+                continue
+            values.append(run.value(f"eval_d{bit}_ns"))
+    if len(conversions) != TWELVE or None in values:
+        return None
+    return max(values)
 
 
 def resolve_text(entry):
@@ -95,9 +109,7 @@ def main():
     runs = read_runs(args.folder, config["corners"])
     figures = collect(runs)
 
-    # The longest ordinary decision of a corner is taken at code 7, where no
-    # ordinary decision is cut short.
-    longest = {corner: figures[corner, 7]["ordinary"] for corner in CORNERS}
+    longest = {corner: longest_ordinary(runs, corner) for corner in CORNERS}
 
     tables = [
         ("Timeout, clk high in a cycle that never decides (ns)",
@@ -113,15 +125,22 @@ def main():
         rows = [[str(code), *(cell(figures[corner, code]) for corner in CORNERS)] for code in CODES]
         lines += [title, "", simple_table(["Code", *CORNERS], rows), ""]
 
-    lines += ["Longest ordinary decision at code 7, vin = 0 and -0.0013, bits d6 to d0 (ns): "
+    lines += ["Longest ordinary decision at code 4 over the twelve inputs (ns): "
               + ", ".join(f"{corner} {number(longest[corner])}" for corner in CORNERS), ""]
     chosen = [code for code in CODES if qualifies(figures, code, longest)]
     lines.append(f"Shortest code that resolves {RESOLVE_SHARE:g} LSB ({RESOLVE_SHARE * LSB_MV:g} mV) and clears the "
                  f"longest ordinary decision by {100 * (CLEARANCE - 1):.0f} % at every corner: "
                  + (str(chosen[0]) if chosen else "none"))
-    misses = [f"{corner} code {code}" for (corner, code), entry in figures.items() if entry["preset_misses"]]
+    # A first cycle that leaves the wrong state voids a resolved answer. Where
+    # even the largest input is unresolved, it only shows the code is short.
+    misses = [f"{corner} code {code}" for (corner, code), entry in figures.items()
+              if entry["preset_misses"] and entry["at_top"] != 0]
+    short = [f"{corner} code {code}" for (corner, code), entry in figures.items()
+             if entry["preset_misses"] and entry["at_top"] == 0]
     if misses:
         lines.append("comp_resolve runs whose first cycle left the wrong state: " + ", ".join(misses))
+    if short:
+        lines.append("First cycle unresolved too (200 mV): " + ", ".join(short))
     broken = faults(os.path.join(args.folder, "sim.log"))
     lines += ["", "Runs that failed:"] + ([f"- {line}" for line in broken] or ["- none"])
     text = "\n".join(lines) + "\n"
@@ -131,6 +150,7 @@ def main():
 
     missing = [key for key, entry in figures.items()
                if None in (entry["timeout"], entry["resolve"], entry["t_conv 0.0"], entry["t_conv -0.0013"])]
+    missing += [corner for corner in CORNERS if longest[corner] is None]
     if broken or missing or misses:
         print(f"timeout_table: {len(broken)} failed runs, {len(missing)} code and corner pairs incomplete",
               file=sys.stderr)

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from scripts.crossings_table import judge
-from scripts.sweep_results import find, load_config, read_figures, read_runs, row_bounds, split_label
+from scripts.sweep_results import faults, find, load_config, read_figures, read_runs, row_bounds, split_label
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = {"ss": {}, "ss_hot_low": {}, "tt": {}}
@@ -89,3 +89,11 @@ def test_verdicts_near_and_past_a_bound():
     assert judge(1.05, (1.0, None)) == "close"
     assert judge(None, (None, 70)) == "fail"
     assert judge(1, (1, None), exact=True) == "pass"
+
+
+def test_row_verdicts_are_no_failed_runs(tmp_path):
+    log = tmp_path / "sim.log"
+    log.write_text("slice tt vin=0.0: t_conv_ns=37.4, code=128\n"
+                   "row model_agreement, not measured: 1 of 1 runs gave no value; see build/x/run.log\n"
+                   "clkgen_race ss_hot_low: the measure tc2 found nothing; see build/y/run.log\n")
+    assert faults(log) == ["clkgen_race ss_hot_low: the measure tc2 found nothing; see build/y/run.log"]
