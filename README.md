@@ -41,7 +41,9 @@ specification at that corner.
 | Sampler settling error at mid-scale (LSB) | 0.5 | 0.000 | 0.009 | 0.000 |
 
 Power and offset are stated at the typical corner only, as the specification
-asks. The slice has no feedback amplifier and no bias generator (references
+asks. Seven crossings of the specification's ranges (slow devices hot at
+1.62 V, fast devices cold at 1.98 V, skewed devices, passives against typical
+devices) are reported in `doc/crossings.rst`, where every row holds too. The slice has no feedback amplifier and no bias generator (references
 and the sampling pulse come from outside), so no stability or start-up row
 applies.
 
