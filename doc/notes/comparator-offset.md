@@ -22,3 +22,5 @@ The following table lists the result of the same 30-seed run after the change.
 ## 4 Still open
 
 The row (4 mV) is met, but the 3.2 mV design target is missed at 0.3 V and the drift is 1.36 mV sigma against 0.5 mV, so the common-mode dependence of the latch's share remains the limit. A larger pair does not help the drift, because the kit models only threshold mismatch and the pair's share does not move with common mode. Options still to try are a longer integration (a larger drain capacitance or a weaker tail with the decision-time margin that remains) and lvt PMOS of larger area.
+
+The drift was taken further in the design note on comparator offset drift, which replaced the tail switch and these PMOS sizes.
