@@ -68,8 +68,7 @@ vin=0.495,0.0091``, figure dac_settle_max_lsb), against the 0.25 LSB target.
 
 The table below gives the timeout (clk high time in a cycle that never
 decides) for every code. Every code gave 8 clk and 8 rdy edges at every
-corner. The slice runs at code 4, the shortest code whose timeout stays clear
-of the longest ordinary decision at ff_hot, so codes 4 to 7 are legal.
+corner.
 
 ====== ======== ======== ======== ========
 Code   ff_hot   tt       ss_cold  ss_hot
@@ -83,6 +82,39 @@ Code   ff_hot   tt       ss_cold  ss_hot
 6      2.63     3.05     4.47     5.26    
 7      2.93     3.39     4.92     5.90    
 ====== ======== ======== ======== ========
+
+The code is chosen from the smallest input that the drawn comparator still
+resolves inside each code's timeout. The comp_resolve bench runs the
+comparator and the clock generator, both from their extracted layouts, at
+0.64 V common mode: a decision of -200 mV first, then a bisection of the next
+input from 10 uV to 200 mV, judged at the rdy edge that stores it
+(``signoff sim sweeps/timeout.toml comp_resolve --corner
+tt,ss_cold,ff_hot,ss_hot_low --at code=0,1,2,3,4,5,6,7``). The table below
+gives that input in mV. A dash marks a code at which even the 200 mV input or
+the first decision was not resolved.
+
+====== ======== ======== ======== ========
+Code   ff_hot   tt       ss_cold  ss_hot
+====== ======== ======== ======== ========
+0      0.01     0.01     --       --
+1      --       --       --       --
+2      --       --       163      10.3
+3      1.05     2.00     5.48     0.44
+4      0.47     0.47     0.42     0.44
+5      0.47     0.47     0.40     0.44
+6      0.47     0.47     0.40     0.44
+7      0.47     0.47     0.40     0.44
+====== ======== ======== ======== ========
+
+Note that codes 0 to 2 resolve nothing useful, because the comparator's
+decision at full drive takes longer than their timeout at some corner (at
+code 0 the tt and ff_hot figures come from decisions that the preceding
+-200 mV step had already left in place). Code 4 is the shortest code that
+resolves about 0.1 LSB at every corner, and longer codes resolve no finer, so
+the slice runs at code 4 and codes 4 to 7 are legal. At vin = 0 only the
+first decision reaches the timeout, so a longer code adds its timeout's
+difference from code 4 once to that conversion. The slice was run at code 4
+alone on the drawn core.
 
 The clkgen_race bench steps valid across the timeout edge in 20 ps steps, and
 every step gave exactly one rdy edge at ss_cold (``signoff sim
