@@ -90,13 +90,13 @@ comparator and the clock generator, both from their extracted layouts, at
 input from 10 uV to 200 mV, judged at the rdy edge that stores it
 (``signoff sim sweeps/timeout.toml comp_resolve --corner
 tt,ss_cold,ff_hot,ss_hot_low --at code=0,1,2,3,4,5,6,7``). The table below
-gives that input in mV. A dash marks a code at which even the 200 mV input or
-the first decision was not resolved.
+gives that input in mV. A dash marks a code at which the 200 mV input or the
+first decision was not resolved.
 
 ====== ======== ======== ======== ========
 Code   ff_hot   tt       ss_cold  ss_hot
 ====== ======== ======== ======== ========
-0      0.01     0.01     --       --
+0      --       --       --       --
 1      --       --       --       --
 2      --       --       163      10.3
 3      1.05     2.00     5.48     0.44
@@ -107,9 +107,7 @@ Code   ff_hot   tt       ss_cold  ss_hot
 ====== ======== ======== ======== ========
 
 Note that codes 0 to 2 resolve nothing useful, because the comparator's
-decision at full drive takes longer than their timeout at some corner (at
-code 0 the tt and ff_hot figures come from decisions that the preceding
--200 mV step had already left in place). Code 4 is the shortest code that
+decision at full drive takes longer than their timeout at some corner. Code 4 is the shortest code that
 resolves about 0.1 LSB at every corner, and longer codes resolve no finer, so
 the slice runs at code 4 and codes 4 to 7 are legal. At vin = 0 only the
 first decision reaches the timeout, so a longer code adds its timeout's
