@@ -77,7 +77,7 @@ xwait_p     waitb   go      vdd     vdd  sky130_fd_pr__pfet_01v8       w=2    l=
 * its threshold and doubled the wait at ss.
 xwait_n     wait_r  go      vss     vss  sky130_fd_pr__nfet_01v8       w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 * DAC wait at ff_hot, where it is shortest against the CDAC time constant
-xwait_r     waitb   wait_r  vss          sky130_fd_pr__res_high_po_0p35 l=13
+xwait_r     waitb   wait_r  vss          sky130_fd_pr__res_high_po_0p35 l=16
 xwait_c     waitb   vss                  sky130_fd_pr__cap_mim_m3_1   w=6.6  l=6.6
 
 * Two inverters square the RC edge. The first is lvt, with an NMOS strong

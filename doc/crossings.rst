@@ -28,8 +28,10 @@ seconds.
 The comparator and the clock generator were then redrawn and resized, and the
 slice was run again at every crossing with both simulated from their extracted
 layouts (``signoff sim sweeps/crossings.toml slice --corner CROSSINGS --at
-vin=-0.0013,0.495``, the other blocks schematic). The table below gives its
-figures. Every row holds at every crossing.
+vin=-0.0013,0.495``, the other blocks schematic), with the DAC wait resistor
+at 13 um before it was lengthened to 16 um (design note on the drawn
+comparator in the slice). The table below gives its figures. Every row holds
+at every crossing.
 
 ============ ========= ========== ========= ========== ================ ==============
 Crossing     t_conv    Code error Full scale DAC settling Longest decision Timeout code 4

@@ -116,7 +116,7 @@ set mims {
 
 # Poly resistor: name, length and x. Its upper head sits on the waitb track
 # and its lower head rises to wait_r.
-set resistor {xwait_r 13 27.0}
+set resistor {xwait_r 16 27.0}
 
 set ports {samp_d valid done dacgo dly2 dly1 dly0 clk rdy vdd vss}
 
