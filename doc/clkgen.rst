@@ -23,7 +23,7 @@ configuration that holds this corner alone.
 ----------
 
 The DAC wait is the discharge of waitb (the 6.6 um MIM xwait_c) through the
-high-resistance poly resistor xwait_r (l = 13 um) and the switch xwait_n at
+high-resistance poly resistor xwait_r (l = 16 um) and the switch xwait_n at
 its grounded end. Two inverters square the edge, and the NOR xgod passes it
 to clkb. The gates before and after the RC stage are sized fast, so that the
 wait follows the passives more than the transistors.
@@ -31,8 +31,8 @@ wait follows the passives more than the transistors.
 The CDAC settles with a time constant of about 0.31 ns at ff_hot and 0.40 ns
 at ss_cold, so the wait should vary as little. The passives do not allow
 that. R times C grows by 1.66 from ff_hot to ss_hot (R by 1.25, the MIM by
-1.33), against 2.6 / 1.8 = 1.44 allowed by the targets. Two choices recover
-part of it.
+1.33), against the 1.44 that a wait of 1.8 ns at ff_hot and 2.6 ns at ss
+would need. Two choices recover part of it.
 
 - The switch sits between the resistor and vss. Placed between waitb and the
   resistor, it worked as a source follower, and its threshold, raised by
@@ -43,25 +43,29 @@ part of it.
 
 The gates still double their delay from ff_hot to ss, and they hold about
 0.4 ns of the wait at ff_hot. The wait is set at ff_hot, where it is shortest
-against the CDAC. At ss_cold the waits end at the 2.6 ns target (start
-wait 2.62 ns), and at ss_hot about 0.1 ns above it.
+against the CDAC. The resistor was first 13 um long, which left 0.73 LSB of
+settling at the first clk rise at ff_hot in the slice (design note on the
+drawn comparator in the slice), and is now 16 um.
 
-The table below gives the waits per corner. The DAC wait is the worst of the
-seven dacgo edges and the shortest is given with it.
+The table below gives the waits per corner on the extracted cell, from
+``signoff sim signoff/ocoslice.toml clkgen --corner C`` (ss_hot from
+``sweeps/crossings.toml``). The DAC wait is the worst of the seven dacgo
+edges and the shortest is given with it.
 
 =================================== ======= ======= ======= =======
 Figure                              ff_hot  tt      ss_cold ss_hot
 =================================== ======= ======= ======= =======
-Start wait, samp_d to clk (ns)      1.84    2.08    2.62    2.70   
-DAC wait, worst edge (ns)           1.85    2.07    2.60    2.70   
-DAC wait, shortest edge (ns)        1.81    2.03    2.53    2.64   
+Start wait, samp_d to clk (ns)      2.12    2.37    2.93    3.06   
+DAC wait, worst edge (ns)           2.13    2.36    2.92    3.06   
+DAC wait, shortest edge (ns)        2.09    2.32    2.84    3.00   
 valid to rdy (ns)                   0.46    0.59    0.92    0.87   
-Bit cycle, decided (ns)             2.98    3.52    4.97    4.87   
+Bit cycle, decided (ns)             3.26    3.81    5.28    5.22   
 =================================== ======= ======= ======= =======
 
-The slice at ff_hot leaves at most 0.13 LSB of CDAC settling at a clk rise
+The slice at ff_hot leaves at most 0.04 LSB of CDAC settling at a clk rise
 (``signoff sim signoff/ocoslice.toml slice --corner ff_hot --at
-vin=0.495,0.0091``, figure dac_settle_max_lsb), against the 0.25 LSB target.
+vin=-0.495,-0.387,0.316,0.495``, figure dac_settle_max_lsb), against the
+0.25 LSB target.
 
 2 Timeout per code
 ------------------
@@ -135,7 +139,8 @@ on the supplies. The picture is written by ``make plots``.
 
 .. image:: layout_clkgen.png
 
-The table below compares the extracted cell with the schematic at code 4 in
+The table below compares the extracted cell with the schematic at code 4,
+both with the first 13 um wait resistor, in
 the bit cycle bench of the cell's own configuration (``signoff run
 signoff/clkgen.toml`` for the layout, ``signoff sim signoff/clkgen.toml
 clkgen --schematic`` for the schematic).
