@@ -244,19 +244,20 @@ logic's flow and stand on ``signoff/pending``.
 4 Run times
 -----------
 
-The table below gives the wall time of one slice run (one DC conversion, with
-the sampler gain run before it) while eight runs share the eight cores, from
-``signoff run signoff/ocoslice.toml`` inside ``.ci/run`` on a clean clone.
-The slice holds 908 MOSFETs, of which 714 are in the synthesized logic.
+The table below gives the wall time of each configuration's checks in one
+``.ci/run`` on a clean clone with an empty HOME, on eight cores. The slice
+benches simulate the drawn clock generator from its extracted layout.
 
-========= ================ ===============
-Corner    Mean per run (s) Longest run (s)
-========= ================ ===============
-tt        109              121
-ss_cold   112              127
-ff_hot    100              106
-========= ================ ===============
+================================= ================================ ==========
+Configuration                     Checks                           Wall (s)
+================================= ================================ ==========
+signoff/clkgen.toml               DRC, LVS, extraction, bit cycle  about 60
+signoff/comparator.toml           DRC, LVS, decision row, fault    about 80
+signoff/crossings.toml            two slice runs at ss_hot, race   141
+signoff/ocoslice.toml             rows (36 slice runs, 6 under     844
+                                  mismatch, 60 offset searches),
+                                  sampler fault
+================================= ================================ ==========
 
-That ``.ci/run`` took 11 minutes 4 seconds of wall time on eight cores, of
-which the specification check (36 slice runs, 60 offset runs, 6 noise runs
-and the sampler and clock-generator benches) took 10 minutes 29 seconds.
+That ``.ci/run`` took 19 minutes 11 seconds of wall time, building the
+venv, the synthesized logic and both layouts included.

@@ -24,32 +24,47 @@ inside the loop. This is one slice without digital calibration.
 
 ## 1 Results
 
-The figures below come from `signoff run signoff/ocoslice.toml`, run by
-`.ci/run` on a clean clone, on schematics with estimated wire loads, before
-the clock generator was drawn. Each figure is the worst over the twelve DC
-inputs of the specification at that corner.
+The figures below come from one `.ci/run` on a clean clone with an empty
+HOME (exit 0 after 1151 s, 19 min 11 s on eight cores). The slice rows come
+from `signoff run signoff/ocoslice.toml`, whose slice benches simulate the
+drawn clock generator from its extracted layout and every other block,
+the comparator included, from its schematic (design note on the drawn
+comparator in the slice). The column ss_hot is the crossing at ss, 125 C and
+1.62 V (`signoff run signoff/crossings.toml`). Each figure is the worst over
+the inputs run at that corner.
 
-| Figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Conversion time, sampling edge to done (ns) | 70 | 37.4 | 56.1 | 32.0 |
-| Code error against the input-referred full scale (LSB) | 1 | 1 | 1 | 1 |
-| Power at 10 MS/s, supply and references (uW) | 400 | 235 | | |
-| Input-referred full scale (Vpp) | 1.0 min | 1.054 | 1.074 | 1.031 |
-| CDAC settling left at a clk rise (LSB) | 0.5 | 0.11 | 0.01 | 0.21 |
-| Comparator offset sigma, 30 seeds, at 0.3 / 0.65 V (mV) | 4 | 3.79 / 2.81 | | |
-| Comparator input noise, estimate from .noise (mV rms) | 0.8 | 0.15 | 0.27 | 0.21 |
-| Sampler settling error at mid-scale (LSB) | 0.5 | 0.000 | 0.009 | 0.000 |
+| Figure | Limit | Netlist | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|---|---|
+| Conversion time, sampling edge to done (ns) | 70 | clkgen extracted | 42.3 | 55.9 | 38.6 | 59.2 |
+| Code error against the input-referred full scale (LSB) | 1 | clkgen extracted | 1 | 1 | 1 | 1 |
+| Power at 10 MS/s, supply and references (uW) | 400 | clkgen extracted | 325 | | | |
+| Input-referred full scale (Vpp) | 1.0 min | clkgen extracted | 1.051 | 1.078 | 1.035 | |
+| CDAC settling left at a clk rise (LSB) | 0.5 | clkgen extracted | 0.070 | 0.014 | 0.072 | |
+| Sampler settling error at mid-scale (LSB) | 0.5 | schematic | 0.000 | 0.009 | 0.000 | |
+| Comparator offset sigma, 30 seeds, 0.3 / 0.65 V (mV) | 4 | schematic | 2.61 / 2.33 | | | |
+| Comparator offset drift sigma, 30 seeds (mV) | 0.4 | schematic | 0.534 | | | |
+| Comparator input noise, estimate from .noise (mV rms) | 0.8 | schematic | 0.14 | 0.11 | 0.19 | |
+| Code error under mismatch, 3 seeds (LSB) | 3 | clkgen extracted | 1 | | | |
+| Comparator, 1 LSB decision from the opposite state (ns) | 3.0 | extracted | 1.80 | 2.93 | 1.47 | |
+| Clock generator, decided bit cycle at code 4 (ns) | 8.75 | extracted | 4.21 | 6.00 | 3.53 | |
+
+The comparator's and the clock generator's own configurations end in
+SIGNOFF PASS with zero DRC errors in both decks and an LVS match, and their
+planted latch-node load is caught. The drawn comparator gave an offset drift
+of 0.350 mV over 30 seeds in an earlier clean run, and 300 seeds of its
+schematic give 0.431 mV (`make offset-300`). The crossed corners, every
+block at seven crossings and the slice on the drawn core, are in
+`doc/crossings.rst`, and the timeout code is chosen in `doc/clkgen.rst`.
 
 Power and offset are stated at the typical corner only, as the specification
-asks. Seven crossings of the specification's ranges (slow devices hot at
-1.62 V, fast devices cold at 1.98 V, skewed devices, passives against typical
-devices) are reported in `doc/crossings.rst`, where every row holds too. The slice has no feedback amplifier and no bias generator (references
+asks. The slice has no feedback amplifier and no bias generator (references
 and the sampling pulse come from outside), so no stability or start-up row
 applies.
 
 Rows that are not met yet, and parts of the specification that are not
-built yet (the model, the logic's own bench and flow, the layout and the
-planted faults), are listed in `signoff/pending` with their reasons.
+built yet (the model, the logic's own bench and flow, and the drawn
+comparator inside the slice), are listed in `signoff/pending` with their
+reasons. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
 
 ## 2 Ports
 
