@@ -17,8 +17,7 @@ xckn   clkb  clk   vss   vss   sky130_fd_pr__nfet_01v8      w=1.5   l=0.15  ad=0
 * Tail switches. The weak one alone runs the pair while it integrates, so
 * that the pair stays in saturation longer at 0.3 V common mode; the strong
 * one joins after the delayed clock for a fast regeneration. The latch
-* PMOS threshold mismatch is then divided by about the same integration
-* gain at both ends of the common-mode range (offset drift).
+* PMOS share of the offset then moves less with common mode (offset drift).
 xtailw tail  clkb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=1.5   l=0.3   ad=0.435  as=0.435  pd=3.58   ps=3.58
 xtails tail  clkd  vdd   vdd   sky130_fd_pr__pfet_01v8      w=3     l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 
