@@ -51,8 +51,9 @@ the inputs run at that corner.
 The comparator's and the clock generator's own configurations end in
 SIGNOFF PASS with zero DRC errors in both decks and an LVS match, and their
 planted latch-node load is caught. The drawn comparator gave an offset drift
-of 0.350 mV over 30 seeds in an earlier clean run, and 300 seeds of its
-schematic give 0.431 mV (`make offset-300`). The crossed corners, every
+of 0.350 mV over 30 seeds in the clean-clone `.ci/run` of commit 48f823a,
+where the slice simulated it, and 300 seeds of its schematic give 0.431 mV
+(`make offset-300`). The crossed corners, every
 block at seven crossings and the slice on the drawn core, are in
 `doc/crossings.rst`, and the timeout code is chosen in `doc/clkgen.rst`.
 
