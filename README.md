@@ -53,7 +53,10 @@ SIGNOFF PASS with zero DRC errors in both decks and an LVS match, and their
 planted latch-node load is caught. The drawn comparator gave an offset drift
 of 0.350 mV over 30 seeds in the clean-clone `.ci/run` of commit 48f823a,
 where the slice simulated it, and 300 seeds of its schematic give 0.431 mV
-(`make offset-300`). The crossed corners, every
+(`make offset-300`). `make slice-mismatch` (ten seeds at -0.387, -0.0013,
+0.0091 and 0.316 V, tt, clkgen extracted) gave code errors of 0 to 1 LSB at
+the first three inputs and 0 to 2 LSB at 0.316 V, against the 3 LSB bound
+of the mismatch row. The crossed corners, every
 block at seven crossings and the slice on the drawn core, are in
 `doc/crossings.rst`, and the timeout code is chosen in `doc/clkgen.rst`.
 
