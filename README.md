@@ -49,8 +49,8 @@ the inputs run at that corner.
 | Clock generator, decided bit cycle at code 4 (ns) | 8.75 | extracted | 4.21 | 6.00 | 3.53 | |
 
 The comparator's and the clock generator's own configurations end in
-SIGNOFF PASS with zero DRC errors in both decks and an LVS match, and their
-planted latch-node load is caught. The drawn comparator gave an offset drift
+SIGNOFF PASS with zero DRC errors in both decks and an LVS match, and the
+comparator's planted latch-node load is caught. The drawn comparator gave an offset drift
 of 0.350 mV over 30 seeds in the clean-clone `.ci/run` of commit 48f823a,
 where the slice simulated it, and 300 seeds of its schematic give 0.431 mV
 (`make offset-300`). `make slice-mismatch` (ten seeds at -0.387, -0.0013,
