@@ -73,7 +73,7 @@ xvtn      vtn      vtn     0  0  sky130_fd_pr__nfet_01v8      w=3   l=0.25  ad=0
 * is a capacitor, and the bench's 1 kohm stands in for the CDAC's settling only.
 vnp       nz_inp   0       dc {vicm} ac 1
 vnn       nz_inn   0       {vicm}
-xnz_tail  nz_tail  0       vdd_aux  vdd_aux  sky130_fd_pr__pfet_01v8      w=1.5  l=0.3         ad=0.435  as=0.435   pd=3.58   ps=3.58
+xnz_tail  nz_tail  0       vdd_aux  vdd_aux  sky130_fd_pr__pfet_01v8      w=3    l=0.3   nf=2  ad=0.435  as=0.87    pd=3.58   ps=7.16
 xnz_inp   nz_dn    nz_inp  nz_tail  vdd_aux  sky130_fd_pr__pfet_01v8_lvt  w=60   l=0.5   nf=8  ad=8.7    as=10.875  pd=62.32  ps=77.90
 xnz_inn   nz_dp    nz_inn  nz_tail  vdd_aux  sky130_fd_pr__pfet_01v8_lvt  w=60   l=0.5   nf=8  ad=8.7    as=10.875  pd=62.32  ps=77.90
 vnz_dn    nz_dn    nz_d    0

@@ -18,8 +18,20 @@ xckn   clkb  clk   vss   vss   sky130_fd_pr__nfet_01v8      w=1.5   l=0.15  ad=0
 * that the pair stays in saturation longer at 0.3 V common mode; the strong
 * one joins after the delayed clock for a fast regeneration. The latch
 * PMOS share of the offset then moves less with common mode (offset drift).
-xtailw tail  clkb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=1.5   l=0.3   ad=0.435  as=0.435  pd=3.58   ps=3.58
+* Weak tail 3/0.3: the tail now starts each evaluation from ground, and the
+* wider weak switch wins back that charge (2.37 ns against 2.65 ns at 1.5 um,
+* 1 LSB decision at ss_cold, schematic), at the same drift.
+xtailw tail  clkb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=3     l=0.3   nf=2  ad=0.435  as=0.87   pd=3.58   ps=7.16
 xtails tail  clkd  vdd   vdd   sky130_fd_pr__pfet_01v8      w=3     l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+
+* Tail pins: the tail sits at ground in reset, so the pair is off and each
+* input's charge depends on its own top plate alone. A floating tail tied
+* the two top plates together through the pair, and the conversion's DAC
+* steps came out 1.5 % short of the charge step at ff_hot (design note on
+* the drawn comparator in the slice). Drawn abutted to the dp and dn
+* resets on a shared ground column.
+xtrsp  tail  clkb  vss   vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.145  pd=2.58   ps=1.29
+xtrsn  tail  clkb  vss   vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.145  pd=2.58   ps=1.29
 
 * Regeneration delay: four slow inverters, about 0.3 ns at tt
 xdl1p  clkd1 clkb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.5   ad=0.2436 as=0.2436 pd=2.26   ps=2.26

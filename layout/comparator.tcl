@@ -335,9 +335,13 @@ if {[catch {
     # ------------------------------------------------------------------------------
     # N devices below the channel at y = 8.0, P devices above it; the delay
     # stages use a narrower channel centred at y = 7.75
-    mos xtailw  p 1.5 0.3  -0.7  9.4  bottom
-    mos xrdp    n 1   0.15 -0.7  6.85 top
-    mos xrdn    n 1   0.15 0.7   6.85 top
+    mos xtailw  p 1.5 0.3  -0.7  9.4  bottom 2
+    # dp and dn resets, each abutted to a tail pin on a shared ground column:
+    # d, ground, tail from the centre outwards, mirrored
+    mos xrdp    n 1   0.15 -0.59 6.85 top
+    mos xtrsp   n 1   0.15 -1.03 6.85 top
+    mos xrdn    n 1   0.15 0.59  6.85 top
+    mos xtrsn   n 1   0.15 1.03  6.85 top
     mos xckpa   p 1.5 0.15 -2.72 9.4  bottom
     mos xckpb   p 1.5 0.15 -2.28 9.4  bottom
     mos xckn    n 1.5 0.15 -2.72 6.6  top
@@ -540,16 +544,31 @@ if {[catch {
     # ------------------------------------------------------------------------------
     # tail switches and dp, dn resets, with clkb along the channel
     strap xtailw xrdp
+    hwire metal1 [column xtailw 0] [column xtailw 2] [pad_y xtailw] 0.23
     to_rail xtailw 0 $clock_vdd
+    to_rail xtailw 2 $clock_vdd
     via12 [column xtailw 1] 9.9
-    to_rail xrdp 1 $clock_vss
-    via12 [column xrdp 0] 6.6
-    hwire metal2 [column xrdp 0] -1.9 6.6 0.28
+    bridge_gates xtrsp xrdp
+    bridge_gates xrdn xtrsn
+    to_rail xrdp 0 $clock_vss
+    to_rail xrdn 1 $clock_vss
+    via12 [column xrdp 1] 6.6 v
+    hwire metal2 [column xrdp 1] -1.9 6.6 0.28
     landing -0.7 -1.25 7.75
-    to_rail xrdn 0 $clock_vss
-    via12 [column xrdn 1] 6.6
-    hwire metal2 [column xrdn 1] 1.9 6.6 0.28
-    landing 0.7 0 [pad_y xrdn] v
+    via12 [column xrdn 0] 6.6 v
+    hwire metal2 [column xrdn 0] 1.9 6.6 0.28
+    landing 0.59 0 [pad_y xrdn] v
+
+    # tail pins up to the tail rail in metal3, between the clkb via at x = 0
+    # and the dp, dn links
+    foreach name {xtrsp xtrsn} k {0 1} x {-1.0 1.0} {
+        via12 [column $name $k] 7.1 v
+        hwire metal2 [column $name $k] $x 7.1 0.28
+        via23 $x 7.1
+        vwire metal3 $x 7.1 9.9 0.3
+        via23 $x 9.9
+    }
+    hwire metal2 -1.0 [column xtailw 1] 9.9 0.28
     via23 0 7.75
     via34 0 7.75
 
