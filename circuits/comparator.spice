@@ -27,11 +27,14 @@ xtails tail  clkd  vdd   vdd   sky130_fd_pr__pfet_01v8      w=3     l=0.15  ad=0
 * Tail pins: the tail sits at ground in reset, so the pair is off and each
 * input's charge depends on its own top plate alone. A floating tail tied
 * the two top plates together through the pair, and the conversion's DAC
-* steps came out 1.5 % short of the charge step at ff_hot (design note on
-* the drawn comparator in the slice). Drawn abutted to the dp and dn
-* resets on a shared ground column.
-xtrsp  tail  clkb  vss   vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.145  pd=2.58   ps=1.29
-xtrsn  tail  clkb  vss   vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.145  pd=2.58   ps=1.29
+* steps came out 1.4 % short of the charge step at ff_hot (design note on
+* the drawn comparator in the slice). Weak, because the strong tail stays on
+* for the regeneration delay after clkb rises: 1/0.15 pins drew 53 uW more
+* at tt through it. The pair first pulls the tail down to its turn-on level
+* through the dp and dn resets; the pins take it on to ground. Drawn
+* abutted to the dp and dn resets on a shared ground column.
+xtrsp  tail  clkb  vss   vss   sky130_fd_pr__nfet_01v8      w=1     l=0.6   ad=0.29   as=0.145  pd=2.58   ps=1.29
+xtrsn  tail  clkb  vss   vss   sky130_fd_pr__nfet_01v8      w=1     l=0.6   ad=0.29   as=0.145  pd=2.58   ps=1.29
 
 * Regeneration delay: four slow inverters, about 0.3 ns at tt
 xdl1p  clkd1 clkb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.84  l=0.5   ad=0.2436 as=0.2436 pd=2.26   ps=2.26

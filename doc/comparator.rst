@@ -8,7 +8,10 @@ StrongArm comparator
 The comparator is a PMOS-input StrongArm whose second tail switch joins after
 a four-stage delay line, followed by an SR latch behind two inverters on each
 raw node and a valid detector made of two threshold inverters and an XOR
-(``circuits/comparator.spice``). The cell is drawn by ``layout/comparator.tcl``
+(``circuits/comparator.spice``). Two NMOS switches hold the tail at ground in
+reset, so that the pair is off and each input's charge depends on its own top
+plate alone; with a floating tail the drawn cell cut the slice's DAC steps
+short by about 1.4 % at ff_hot (``doc/notes/comparator-in-slice.md``). The cell is drawn by ``layout/comparator.tcl``
 from the kit's device generators and measures 20.0 um by 37.9 um (757 um2),
 with 128 fF of wiring capacitance (``signoff run signoff/comparator.toml``).
 
@@ -30,7 +33,9 @@ xinn and xinp alternating, in the opposite order in the lower row, so that
 both devices have their centroid at the cell centre and the mirror image
 exchanges them. A dummy finger on its own diffusion, tied to vdd, ends each
 row. The contacts of the pair and of the cross-coupled devices cover the
-middle 35% of each finger. The delay line, the latch buffers and the NOR
+middle 35% of each finger. In the clock row the two tail pins abut the dp and
+dn resets on shared ground columns, and reach the tail rail on metal3 links
+on either side of the clkb via. The delay line, the latch buffers and the NOR
 halves have a single gate contact each, on a poly strap across the channel.
 The reasons are given in ``doc/notes/comparator-wire-load.md``. The picture is
 written by ``make plots``.
@@ -69,9 +74,11 @@ signoff/comparator.toml comp_cell --schematic`` on the schematic.
 ================ ======= ======= =======
 Netlist          ss_cold tt      ff_hot
 ================ ======= ======= =======
-Schematic (ns)   2.45    1.52    1.25
-Extracted (ns)   2.93    1.80    1.47
+Schematic (ns)   2.38    1.45    1.16
+Extracted (ns)   2.85    1.73    1.38
 ================ ======= ======= =======
+
+Before the tail pins the extracted cell took 2.93, 1.80 and 1.47 ns.
 
 The planted fault ``tests/faults/comparator_latch_load.patch`` draws a metal2
 plate on rawp alone. It turns the 1 LSB decision at every corner, so the row
@@ -80,7 +87,8 @@ reads 4 ns.
 3 Extracted against schematic
 -----------------------------
 
-The table below compares the slice's comparator bench on the two netlists
+The table below was run on the cell before the tail pins and the 3/0.3 weak
+tail, and has not been rerun since. It compares the slice's comparator bench on the two netlists
 (``signoff sim signoff/ocoslice.toml comp_decision --corner C``, with and
 without ``--schematic``). The decision time runs from clk rise to valid rise
 after a reset from the balanced state. The detector threshold comes from a

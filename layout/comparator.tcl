@@ -338,10 +338,10 @@ if {[catch {
     mos xtailw  p 1.5 0.3  -0.7  9.4  bottom 2
     # dp and dn resets, each abutted to a tail pin on a shared ground column:
     # d, ground, tail from the centre outwards, mirrored
-    mos xrdp    n 1   0.15 -0.59 6.85 top
-    mos xtrsp   n 1   0.15 -1.03 6.85 top
-    mos xrdn    n 1   0.15 0.59  6.85 top
-    mos xtrsn   n 1   0.15 1.03  6.85 top
+    mos xrdp    n 1    0.15 -0.59 6.85 top
+    mos xtrsp   n 1    0.6  -1.255 6.85 top
+    mos xrdn    n 1    0.15 0.59  6.85 top
+    mos xtrsn   n 1    0.6  1.255 6.85 top
     mos xckpa   p 1.5 0.15 -2.72 9.4  bottom
     mos xckpb   p 1.5 0.15 -2.28 9.4  bottom
     mos xckn    n 1.5 0.15 -2.72 6.6  top

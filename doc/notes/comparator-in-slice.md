@@ -25,7 +25,7 @@ In reset both tail switches are off, and the tail floated at about the lower inp
 | schematic, tail held at ground in reset | 5, 31 | 1.26 |
 | drawn cell, tail held at ground in reset | 4, 31 | 1.60 |
 
-A smaller bench (`kick`, two 1.5 pF top plates driven through their bottom plates, the comparator clocked as in the slice) showed the same order: the input-referred error after seven steps was -2.45 mV for the drawn cell, -1.01 mV for the schematic and -0.66 mV for the schematic with the tail held in reset.
+A scratch bench run outside the project (two 1.5 pF top plates driven through their bottom plates, the comparator clocked as in the slice, ff_hot, -0.495 V) showed the same order: the input-referred error after seven steps was -2.45 mV for the drawn cell, -1.01 mV for the schematic and -0.66 mV for the schematic with the tail held in reset.
 
 ## 4 Change
 
