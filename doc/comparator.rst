@@ -74,8 +74,8 @@ signoff/comparator.toml comp_cell --schematic`` on the schematic.
 ================ ======= ======= =======
 Netlist          ss_cold tt      ff_hot
 ================ ======= ======= =======
-Schematic (ns)   2.38    1.45    1.16
-Extracted (ns)   2.85    1.73    1.38
+Schematic (ns)   2.40    1.47    1.18
+Extracted (ns)   2.87    1.75    1.40
 ================ ======= ======= =======
 
 Before the tail pins the extracted cell took 2.93, 1.80 and 1.47 ns.
@@ -87,8 +87,7 @@ reads 4 ns.
 3 Extracted against schematic
 -----------------------------
 
-The table below was run on the cell before the tail pins and the 3/0.3 weak
-tail, and has not been rerun since. It compares the slice's comparator bench on the two netlists
+The table below compares the slice's comparator bench on the two netlists
 (``signoff sim signoff/ocoslice.toml comp_decision --corner C``, with and
 without ``--schematic``). The decision time runs from clk rise to valid rise
 after a reset from the balanced state. The detector threshold comes from a
@@ -99,15 +98,16 @@ Figure                          ss_cold         tt              ff_hot
 ------------------------------- --------------- --------------- ---------------
 \                               schem.  layout  schem.  layout  schem.  layout
 =============================== ======= ======= ======= ======= ======= =======
-Decision time to valid (ns)     2.44    2.99    1.63    1.98    1.61    1.89
-Metastable level (V)            0.848   0.863   0.932   0.940   1.019   1.019
+Decision time to valid (ns)     2.32    2.83    1.53    1.85    1.47    1.73
+Metastable level (V)            0.853   0.868   0.944   0.953   1.041   1.041
 Detector threshold (V)          0.946   0.946   1.171   1.171   1.414   1.414
-Input capacitance, reset (fF)   51.7    58.4    47.0    53.7    43.9    50.5
-Reset time (ns)                 0.26    0.29    0.33    0.36    0.36    0.39
+Input capacitance, reset (fF)   51.7    58.5    47.0    53.8    42.9    49.7
+Reset time (ns)                 0.30    0.35    0.33    0.36    0.35    0.38
 =============================== ======= ======= ======= ======= ======= =======
 
 The detector threshold stays above the metastable level at every corner, by
-83 mV at ss_cold. The input buses and the pair's gate contacts add about
-6.7 fF to each input in reset. At ss_cold valid rises 2.99 ns after clk,
-0.4 ns before the 3.38 ns timeout that the clock generator's schematic gives
-at code 4 (``doc/clkgen.rst``).
+78 mV at ss_cold. The input buses and the pair's gate contacts add about
+6.8 fF to each input in reset. At ss_cold valid rises 2.83 ns after clk,
+0.55 ns before the 3.38 ns timeout that the clock generator's schematic gives
+at code 4 (``doc/clkgen.rst``). Before the tail pins the extracted cell's
+valid rose 2.99 ns after clk at ss_cold.

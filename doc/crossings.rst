@@ -53,6 +53,57 @@ DAC settling at fs_cold_low, 0.41 LSB against the 0.5 LSB row and above the
 MIM while the slow PMOS drivers set the CDAC's time constant there. The
 conversion at ss_hot_low keeps 12 % of the 70 ns row.
 
+The comparator then gained its tail pins and a 3/0.3 weak tail (design note
+on the drawn comparator in the slice), and the slice was run once more at
+every crossing on the drawn core with the 16 um DAC wait resistor
+(``signoff sim sweeps/crossings.toml slice --corner CROSSINGS --at
+vin=-0.0013,0.495``). The table below gives its figures.
+
+============ ========= ========== ========= ========== ================
+Crossing     t_conv    Code error Full scale DAC settling Longest decision
+             (ns)      (LSB)      (Vpp)      (LSB)       (ns)
+============ ========= ========== ========= ========== ================
+ss_hot_low   63.3      0          1.073      0.012       3.47
+ff_cold_high 32.3      1          1.022      0.014       1.44
+ff_hot_low   46.1      2          1.032      0.053       2.54
+sf_cold_low  51.2      0          1.055      0.058       2.75
+fs_cold_low  47.3      1          1.052      0.044       2.59
+tt_rc_high   48.8      0          1.070      0.036       2.35
+tt_rc_low    41.5      0          1.021      0.082       2.22
+============ ========= ========== ========= ========== ================
+
+One case missed a row: at ff_hot_low, 0.495 V read 252 against 250. The
+transfer there is wider than the charge-measured full scale even with an
+ideal comparator in the slice, mostly because the sampler's lvt PMOS
+switches do not turn off against their own charge injection at 1.62 V (design
+note on the slice at ff, 125 C, 1.62 V). The case is kept as the row
+function_ff_hot_low of ``signoff/crossings.toml`` and stands on the pending
+list. The DAC settling is now far from its row at every crossing, and the
+conversion at ss_hot_low keeps 9.5 % of the 70 ns row.
+
+The comparator's bench was run at every crossing on the drawn cell
+(``signoff sim sweeps/crossings.toml comp_decision --corner CROSSINGS``), and
+its noise bench on the schematic copy (``comp_noise``). The table below gives
+the decision time to valid, the valid detector's threshold against the
+metastable level, and the largest input-referred noise of the two common
+modes.
+
+============ ============ ============= ============== ==========
+Crossing     Decision     Detector      Metastable     Noise
+             (ns)         threshold (V) level (V)      (mV rms)
+============ ============ ============= ============== ==========
+ss_hot_low   2.77         1.099         0.899          0.138
+ff_cold_high 1.25         1.263         1.012          0.095
+ff_hot_low   2.28         1.175         0.917          0.154
+sf_cold_low  2.89         0.890         0.806          0.079
+fs_cold_low  2.12         1.094         0.957          0.090
+tt_rc_high   1.85         1.171         0.953          0.110
+tt_rc_low    1.85         1.171         0.953          0.110
+============ ============ ============= ============== ==========
+
+The detector threshold stays above the metastable level at every crossing,
+by 84 mV at sf_cold_low, the closest.
+
 Sections 2 to 8 record the first sweep, made before the core was drawn, on
 the schematics with estimated wire loads, the first comparator and the first
 clock generator.

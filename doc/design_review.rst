@@ -150,8 +150,9 @@ The second reading found four cases. The table below holds them.
 The third reading ran the landed schematics at crossed corners and under
 mismatch, and checked the plan for the drawn core, the model and the flow.
 The table below holds its cases. Cases 20 to 24 are the faults of the plan's
-second review round. Those marked *not built* come with the model and the
-logic's flow and stand on ``signoff/pending``.
+second review round, and cases 25 and 26 came from running the slice on the
+drawn core. Those marked *not built* come with the model and the logic's flow
+and stand on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -179,8 +180,10 @@ logic's flow and stand on ``signoff/pending``.
      - serious
      - A weak tail switch alone while the pair integrates and a delayed
        strong one for the regeneration, larger cross-coupled PMOS and a
-       longer NMOS pair. Drift 0.43 mV over 300 seeds, target 0.4 mV missed
-       after three attempts (design note on comparator offset drift).
+       longer NMOS pair: 0.43 mV over 300 seeds on the schematic and 0.35 mV
+       over 30 seeds on the drawn cell. The tail pins of case 25 raised the
+       drawn cell's drift to 0.71 mV; target 0.4 mV missed after four
+       attempts (design note on comparator offset drift).
      - ``comp_offset`` rows comparator_drift (pending),
        comparator_offset_target; ``make offset-300``.
    * - 17
@@ -240,6 +243,24 @@ logic's flow and stand on ``signoff/pending``.
      - rawp, rawn, dp and dn are labelled on metal in the drawn cell, and
        the cell's own row measures ports only.
      - ``signoff/comparator.toml`` and its planted latch-load fault.
+   * - 25
+     - With the drawn comparator in the slice, ff_hot read 3 and 30 against
+       5 and 32 at -0.495 and -0.387 V: the floating tail tied the two top
+       plates together in reset and the DAC steps came out 1.4 % short.
+     - serious
+     - Weak tail pins hold the tail at ground in reset; the weak tail switch
+       widened to 3/0.3 to keep the decision time. The slice simulates the
+       drawn comparator; the codes read 4 and 31.
+     - Slice rows at every corner on the extracted core; design note on the
+       drawn comparator in the slice.
+   * - 26
+     - At ff, 125 C and 1.62 V the transfer is wider than the charge-measured
+       full scale, and 0.495 V read 252 against 250.
+     - moderate
+     - Not mended: the sampler's lvt PMOS switches are not off against their
+       own injection at 1.62 V. Kept as a row, pending.
+     - ``signoff/crossings.toml`` row function_ff_hot_low; design note on the
+       slice at ff, 125 C, 1.62 V.
 
 4 Run times
 -----------
