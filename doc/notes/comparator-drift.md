@@ -41,4 +41,4 @@ The cost is decision time and energy: the 1 LSB decision at 0.64 V takes 2.51 ns
 
 The drawn comparator in the slice needed its tail held at ground in reset (design note on the drawn comparator in the slice). The rows of attempt 4 above were run with `signoff sim` of comp_offset (tt, `--schematic`, 30 seeds, `--at vicm=0.65`) and comp_cell (ss_cold, `--schematic`) on schematic variants with a single 0.42/0.15 tail pin; the decision column of these rows is comp_cell's 1 LSB decision, which reads about 0.06 ns faster than comp_decision's. The 3/0.3 weak tail was kept for its decision time at about the old drift.
 
-On the drawn cell the drift rose more than on the schematic: 0.706 mV sigma over 30 seeds at tt, with offset sigmas of 2.74 mV at 0.3 V and 2.32 mV at 0.65 V (tail pins 1/0.6; 0.712 mV with the first pins of 1/0.15) (`signoff sim signoff/ocoslice.toml comp_offset --corner tt --samples 30 --at vicm=0.65`), against 0.350 mV for the drawn cell with the floating tail. Started from ground, the tail reaches the pair's turn-on level, the common mode plus a threshold, later at 0.65 V than at 0.3 V, so the time that the pair integrates before the strong tail joins depends on common mode; the drawn tail's 15 fF of wiring makes that delay longer. A tail start that does not depend on common mode (the strong tail timed from the tail's own rise, or a tail held near the pair's turn-on level) was not tried. The row stays pending, with 0.350 mV as its best figure.
+On the drawn cell the drift rose more than on the schematic: 0.706 mV sigma over 30 seeds at tt, with offset sigmas of 2.74 mV at 0.3 V and 2.32 mV at 0.65 V (tail pins 1/0.6; 0.712 mV with the first pins of 1/0.15) (`signoff sim signoff/ocoslice.toml comp_offset --corner tt --samples 30 --at vicm=0.65`), against 0.350 mV for the drawn cell with the floating tail. Over 300 seeds (`make offset-300`, drawn cell with the tail pins) the offset sigmas are 2.59 and 2.41 mV and the drift sigma is 0.565 mV, with no undecided search step; the 30-seed sample again reads high, by 25 %. Started from ground, the tail reaches the pair's turn-on level, the common mode plus a threshold, later at 0.65 V than at 0.3 V, so the time that the pair integrates before the strong tail joins depends on common mode; the drawn tail's 15 fF of wiring makes that delay longer. A tail start that does not depend on common mode (the strong tail timed from the tail's own rise, or a tail held near the pair's turn-on level) was not tried. The row stays pending, with 0.350 mV as its best figure.
