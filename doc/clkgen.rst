@@ -118,6 +118,16 @@ first decision reaches the timeout, so a longer code adds its timeout's
 difference from code 4 once to that conversion. The slice was run at code 4
 alone on the drawn core.
 
+The table above was run on the comparator with its floating tail. With the
+tail pins and the 3/0.3 weak tail (comparator datasheet), codes 3 and 4 were
+run again (``signoff sim sweeps/timeout.toml comp_resolve --corner
+tt,ss_cold,ff_hot,ss_hot_low --at code=3,4``). Code 4 resolved down to the
+bench's 10 uV floor at all four corners, and code 3 did so too except at
+ss_cold, where it resolved 1.30 mV. A likely reason for the floor, not
+checked by a run, is that the drawn cell's nominal offset now favours the
+polarity that the bench tests; the figures then bound the timing and not the
+offset. Code 4 stays.
+
 The clkgen_race bench steps valid across the timeout edge in 20 ps steps, and
 every step gave exactly one rdy edge at ss_cold (``signoff sim
 signoff/ocoslice.toml clkgen_race --corner ss_cold``, rows

@@ -11,7 +11,7 @@ raw node and a valid detector made of two threshold inverters and an XOR
 (``circuits/comparator.spice``). Two NMOS switches hold the tail at ground in
 reset, so that the pair is off and each input's charge depends on its own top
 plate alone; with a floating tail the drawn cell cut the slice's DAC steps
-short by about 1.4 % at ff_hot (``doc/notes/comparator-in-slice.md``). The cell is drawn by ``layout/comparator.tcl``
+short by about 1.4 % at ff_hot (design note on the drawn comparator in the slice). The cell is drawn by ``layout/comparator.tcl``
 from the kit's device generators and measures 20.0 um by 37.9 um (757 um2),
 with 128 fF of wiring capacitance (``signoff run signoff/comparator.toml``).
 
@@ -37,7 +37,7 @@ middle 35% of each finger. In the clock row the two tail pins abut the dp and
 dn resets on shared ground columns, and reach the tail rail on metal3 links
 on either side of the clkb via. The delay line, the latch buffers and the NOR
 halves have a single gate contact each, on a poly strap across the channel.
-The reasons are given in ``doc/notes/comparator-wire-load.md``. The picture is
+The reasons are given in the design note on the comparator's drawn wiring. The picture is
 written by ``make plots``.
 
 .. image:: layout_comparator.png
@@ -109,5 +109,28 @@ The detector threshold stays above the metastable level at every corner, by
 78 mV at ss_cold. The input buses and the pair's gate contacts add about
 6.8 fF to each input in reset. At ss_cold valid rises 2.83 ns after clk,
 0.55 ns before the 3.38 ns timeout that the clock generator's schematic gives
-at code 4 (``doc/clkgen.rst``). Before the tail pins the extracted cell's
+at code 4 (self-timed clock generator datasheet). Before the tail pins the extracted cell's
 valid rose 2.99 ns after clk at ss_cold.
+
+4 Offset and drift
+------------------
+
+The slice's offset bench bisects the drawn cell's offset at the d7 and d0
+common modes, 0.3 V and 0.65 V, in one run, with the kit's mismatch models at
+tt (``benches/comp_offset.sp``). The table below gives the figures of the
+clean-clone ``.ci/run`` at commit 84983af (30 seeds) and of ``make
+offset-300`` (300 seeds).
+
+============================= ========== ==========
+Figure                        30 seeds   300 seeds
+============================= ========== ==========
+Offset sigma at 0.3 V (mV)    2.74       2.59
+Offset sigma at 0.65 V (mV)   2.32       2.41
+Drift sigma (mV)              0.706      0.565
+Undecided search steps        0          0
+============================= ========== ==========
+
+The offsets hold the 3.2 mV design target and the specification's 4 mV. The
+drift misses its 0.4 mV target: the tail, held at ground in reset, reaches
+the pair's turn-on level later at 0.65 V than at 0.3 V (design note on
+comparator offset drift). The row stays on ``signoff/pending``.

@@ -156,7 +156,7 @@ rdy edges at a late valid, most       <= 1    1          1            1         
 
 The table below gives the block timing of the same runs against the budgets
 of the architecture, where one applies. The waits and the valid to rdy delay
-already exceed their first budgets at the locked corners (``doc/clkgen.rst``),
+already exceed their first budgets at the locked corners (self-timed clock generator datasheet),
 so they are given without a limit. An ordinary decision is every decision
 except the first one at vin = 0 and -0.0013 V, which are made to approach the
 timeout.
@@ -240,7 +240,7 @@ budget, or came within 10 % of a limit.
   the 8.75 ns share of one bit in the 70 ns budget, because both wait lines
   of the clock generator slow down with heat on ss devices. The start wait
   is 4.39 ns and the DAC wait 4.22 ns, against 3.88 and 3.69 ns at ss_cold
-  (``doc/clkgen.rst``). With the measured decision and the stand-in logic the
+  (self-timed clock generator datasheet). With the measured decision and the stand-in logic the
   cycle is 6.29 ns.
 - **DAC settling of 0.483 LSB at tt_rc_high.** It is the d5 decision at
   vin = 0, while every other decision of that run leaves under 0.07 LSB. The
@@ -248,7 +248,7 @@ budget, or came within 10 % of a limit.
 - **MSB settling at ff_cold_high.** The d6 decision leaves 0.17 to 0.20 LSB
   at every input against the 0.25 LSB design target, because the DAC wait is
   shortest here. It is 1.38 ns, against 1.79 ns at ff_hot where it was sized
-  (``doc/clkgen.rst``).
+  (self-timed clock generator datasheet).
 - **Code error of 1 LSB.** At -0.495 or 0.495 V the code is 1 LSB off at six
   crossings, toward mid-scale at four of them and away from it at ff_hot_low
   and fs_cold_low. At the ends of the range a full-scale estimate that is

@@ -266,19 +266,21 @@ and stand on ``signoff/pending``.
 -----------
 
 The table below gives the wall time of each configuration's checks in one
-``.ci/run`` on a clean clone with an empty HOME, on eight cores. The slice
-benches simulate the drawn clock generator from its extracted layout.
+``.ci/run`` on a clean clone with an empty HOME, on eight cores, at commit
+84983af. The slice benches simulate the drawn comparator and clock generator
+from their extracted layouts.
 
 ================================= ================================ ==========
 Configuration                     Checks                           Wall (s)
 ================================= ================================ ==========
-signoff/clkgen.toml               DRC, LVS, extraction, bit cycle  about 60
-signoff/comparator.toml           DRC, LVS, decision row, fault    about 80
-signoff/crossings.toml            two slice runs at ss_hot, race   141
-signoff/ocoslice.toml             rows (36 slice runs, 6 under     844
+signoff/clkgen.toml               DRC, LVS, extraction, bit cycle  about 70
+signoff/comparator.toml           DRC, LVS, decision row, fault    about 65
+signoff/crossings.toml            three slice runs at ss_hot_low   117
+                                  and ff_hot_low, race
+signoff/ocoslice.toml             rows (36 slice runs, 6 under     1062
                                   mismatch, 60 offset searches),
                                   sampler fault
 ================================= ================================ ==========
 
-That ``.ci/run`` took 19 minutes 11 seconds of wall time, building the
+That ``.ci/run`` took 22 minutes 12 seconds of wall time, building the
 venv, the synthesized logic and both layouts included.

@@ -25,40 +25,49 @@ inside the loop. This is one slice without digital calibration.
 ## 1 Results
 
 The figures below come from one `.ci/run` on a clean clone with an empty
-HOME (exit 0 after 1151 s, 19 min 11 s on eight cores). The slice rows come
-from `signoff run signoff/ocoslice.toml`, whose slice benches simulate the
-drawn clock generator from its extracted layout and every other block,
-the comparator included, from its schematic (design note on the drawn
-comparator in the slice). The column ss_hot is the crossing at ss, 125 C and
-1.62 V (`signoff run signoff/crossings.toml`). Each figure is the worst over
-the inputs run at that corner.
+HOME at commit 84983af (exit 0 after 1332 s, 22 min 12 s on eight cores).
+The slice rows come from `signoff run signoff/ocoslice.toml`, whose slice
+benches simulate the drawn comparator and clock generator from their
+extracted layouts and every other block from its schematic. The columns
+ss_hot and ff_hot_low are the crossings at ss and ff, 125 C and 1.62 V
+(`signoff run signoff/crossings.toml`). Each figure is the worst over the
+inputs run at that corner.
 
-| Figure | Limit | Netlist | tt | ss_cold | ff_hot | ss_hot |
-|---|---|---|---|---|---|---|
-| Conversion time, sampling edge to done (ns) | 70 | clkgen extracted | 42.3 | 55.9 | 38.6 | 59.2 |
-| Code error against the input-referred full scale (LSB) | 1 | clkgen extracted | 1 | 1 | 1 | 1 |
-| Power at 10 MS/s, supply and references (uW) | 400 | clkgen extracted | 325 | | | |
-| Input-referred full scale (Vpp) | 1.0 min | clkgen extracted | 1.051 | 1.078 | 1.035 | |
-| CDAC settling left at a clk rise (LSB) | 0.5 | clkgen extracted | 0.070 | 0.014 | 0.072 | |
-| Sampler settling error at mid-scale (LSB) | 0.5 | schematic | 0.000 | 0.009 | 0.000 | |
-| Comparator offset sigma, 30 seeds, 0.3 / 0.65 V (mV) | 4 | schematic | 2.61 / 2.33 | | | |
-| Comparator offset drift sigma, 30 seeds (mV) | 0.4 | schematic | 0.534 | | | |
-| Comparator input noise, estimate from .noise (mV rms) | 0.8 | schematic | 0.14 | 0.11 | 0.19 | |
-| Code error under mismatch, 3 seeds (LSB) | 3 | clkgen extracted | 1 | | | |
-| Comparator, 1 LSB decision from the opposite state (ns) | 3.0 | extracted | 1.80 | 2.93 | 1.47 | |
-| Clock generator, decided bit cycle at code 4 (ns) | 8.75 | extracted | 4.21 | 6.00 | 3.53 | |
+| Figure | Limit | Netlist | tt | ss_cold | ff_hot | ss_hot | ff_hot_low |
+|---|---|---|---|---|---|---|---|
+| Conversion time, sampling edge to done (ns) | 70 | core extracted | 45.3 | 60.8 | 40.2 | 63.3 | |
+| Code error against the input-referred full scale (LSB) | 1 | core extracted | 1 | 1 | 1 | 0 | **2** |
+| Power at 10 MS/s, supply and references (uW) | 400 | core extracted | 369 | | | | |
+| Input-referred full scale (Vpp) | 1.0 min | core extracted | 1.048 | 1.075 | 1.032 | | |
+| CDAC settling left at a clk rise (LSB) | 0.5 | core extracted | 0.082 | 0.016 | 0.220 | | |
+| Sampler settling error at mid-scale (LSB) | 0.5 | schematic | 0.000 | 0.009 | 0.000 | | |
+| Comparator offset sigma, 30 seeds, 0.3 / 0.65 V (mV) | 4 | extracted | 2.74 / 2.32 | | | | |
+| Comparator offset drift sigma, 30 seeds (mV) | 0.4 | extracted | **0.706** | | | | |
+| Comparator input noise, estimate from .noise (mV rms) | 0.8 | schematic copy | 0.11 | 0.08 | 0.16 | | |
+| Code error under mismatch, 3 seeds (LSB) | 3 | core extracted | 1 | | | | |
+| Comparator, 1 LSB decision from the opposite state (ns) | 3.0 | extracted | 1.75 | 2.87 | 1.40 | | |
+| Clock generator, decided bit cycle at code 4 (ns) | 8.75 | extracted | 4.21 | 6.00 | 3.53 | | |
 
-The comparator's and the clock generator's own configurations end in
-SIGNOFF PASS with zero DRC errors in both decks and an LVS match, and the
-comparator's planted latch-node load is caught. The drawn comparator gave an offset drift
-of 0.350 mV over 30 seeds in the clean-clone `.ci/run` of commit 48f823a,
-where the slice simulated it, and 300 seeds of its schematic give 0.431 mV
-(`make offset-300`). `make slice-mismatch` (ten seeds at -0.387, -0.0013,
-0.0091 and 0.316 V, tt, clkgen extracted) gave code errors of 0 to 1 LSB at
-the first three inputs and 0 to 2 LSB at 0.316 V, against the 3 LSB bound
-of the mismatch row. The crossed corners, every
-block at seven crossings and the slice on the drawn core, are in
-`doc/crossings.rst`, and the timeout code is chosen in `doc/clkgen.rst`.
+Figures in bold miss their limit and stand on `signoff/pending` with their
+reasons. The comparator's and the clock generator's own configurations end
+in SIGNOFF PASS with zero DRC errors in both decks and an LVS match, and the
+comparator's planted latch-node load is caught; so is the sampler's planted
+clock-phase fault in the slice's configuration.
+
+The comparator holds its tail at ground in reset. With a floating tail, as
+first drawn, the slice read 2 LSB off at ff_hot (design note on the drawn
+comparator in the slice). The price is offset drift: 0.706 mV over 30 seeds
+and 0.565 mV over 300 seeds of the drawn cell (`make offset-300`), against
+0.350 mV for the drawn cell with the floating tail; the offset sigmas over
+300 seeds are 2.59 and 2.41 mV. At ff, 125 C and 1.62 V the transfer is
+wider than the charge-measured full scale, mostly because the sampler's lvt
+PMOS switches do not turn off against their own charge injection at that
+supply, and 0.495 V reads 252 against 250 (design note on the slice at ff,
+125 C, 1.62 V). The crossed corners are in the
+crossed-corner datasheet, and the timeout code is chosen in the self-timed
+clock generator datasheet. `make slice-mismatch` (ten seeds at -0.387,
+-0.0013, 0.0091 and 0.316 V, tt, drawn core) gave code errors of 0 to 1 LSB
+at every input, against the 3 LSB bound of the mismatch row.
 
 Power and offset are stated at the typical corner only, as the specification
 asks. The slice has no feedback amplifier and no bias generator (references
@@ -66,9 +75,9 @@ and the sampling pulse come from outside), so no stability or start-up row
 applies.
 
 Rows that are not met yet, and parts of the specification that are not
-built yet (the model, the logic's own bench and flow, and the drawn
-comparator inside the slice), are listed in `signoff/pending` with their
-reasons. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
+built yet (the model, the logic's own bench and flow), are listed in
+`signoff/pending` with their reasons. Only a `signoff run` whose last line is
+SIGNOFF PASS is signed off.
 
 ## 2 Ports
 

@@ -25,4 +25,4 @@ The committed layout gives 5.92 ns at tt, 9.62 ns at ss_cold and 4.49 ns at ff_h
 
 The cell was redrawn in four rows of local gates (`layout/clkgen.tcl`). Each gate has its NMOS and PMOS strips facing a band of metal1 tracks, with the gate poly running straight across the band, and each row carries only the nets of its own gates. Eleven metal2 risers join the rows, and the MIMs sit below the timeout row and beside the DAC wait row. Magic now finds 151 fF of wiring capacitance against 283 fF, most of it on the supplies (`signoff run signoff/clkgen.toml`, figure clkgen.wiring_fF). The delay-line nodes carry 3 to 10 fF (waitb 10 fF with the MIM fringe, to1b 4.6 fF, gob 4.2 fF, to3b 3.4 fF), and clk and clkb 7.5 and 5.3 fF.
 
-The delay lines were then sized against the extracted netlist (`build/extracted/clkgen.spice` from `signoff extract signoff/clkgen.toml clkgen`). The gates around the DAC wait were widened, the third timeout stage lost its long NMOS and most of its MIM, and the ready path was widened for the 0.9 ns target. The DAC wait itself changed as described in `doc/clkgen.rst`. The bit cycle row is met at 5.69 ns at ss_cold, and its line in `signoff/pending` was removed.
+The delay lines were then sized against the extracted netlist (`build/extracted/clkgen.spice` from `signoff extract signoff/clkgen.toml clkgen`). The gates around the DAC wait were widened, the third timeout stage lost its long NMOS and most of its MIM, and the ready path was widened for the 0.9 ns target. The DAC wait itself changed as described in the self-timed clock generator datasheet. The bit cycle row is met at 5.69 ns at ss_cold, and its line in `signoff/pending` was removed.
