@@ -19,8 +19,9 @@ xckn   clkb  clk   vss   vss   sky130_fd_pr__nfet_01v8      w=1.5   l=0.15  ad=0
 * one joins after the delayed clock for a fast regeneration. The latch
 * PMOS share of the offset then moves less with common mode (offset drift).
 * Weak tail 3/0.3: the tail now starts each evaluation from ground, and the
-* wider weak switch wins back that charge (2.37 ns against 2.65 ns at 1.5 um,
-* 1 LSB decision at ss_cold, schematic), at the same drift.
+* wider weak switch wins back that charge (comp_cell at ss_cold, schematic:
+* 2.40 ns, against 2.65 ns with 1.5/0.3 and one 0.42/0.15 pin), at about the
+* same drift.
 xtailw tail  clkb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=3     l=0.3   nf=2  ad=0.435  as=0.87   pd=3.58   ps=7.16
 xtails tail  clkd  vdd   vdd   sky130_fd_pr__pfet_01v8      w=3     l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 

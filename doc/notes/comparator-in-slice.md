@@ -31,7 +31,7 @@ A scratch bench run outside the project (two 1.5 pF top plates driven through th
 
 Two NMOS switches (gate clkb) hold the tail at ground in reset, drawn abutted to the dp and dn resets on a shared ground column. The pair is then off in reset and each input's charge depends on its own top plate alone. In reset the pair first pulls the tail down to its turn-on level through the dp and dn resets, and the pins take it on to ground.
 
-The tail now starts each evaluation from ground, which cost 0.2 ns of the 1 LSB decision at ss_cold (2.65 against 2.45 ns, schematic, comp_cell); the weak tail switch was widened from 1.5/0.3 to 3/0.3 in two fingers to win it back. The first pins were 1/0.15. The strong tail stays on for the regeneration delay after clkb rises, and drove them through that delay: the slice drew 378 uW at tt in the clean-clone CI run of commit 70f8541. Pins of 1/0.6 bring that to 369 uW (slice at tt, vin = 0.183 V, drawn comparator). Of the rise from the 325 uW of the CI run with the comparator's schematic in the slice, the tail changes take 14 uW (339 uW with the new schematic) and the drawn cell's wiring 30 uW.
+The tail now starts each evaluation from ground, which cost 0.2 ns of the 1 LSB decision at ss_cold (2.65 against 2.45 ns, schematic, comp_cell); the weak tail switch was widened from 1.5/0.3 to 3/0.3 in two fingers to win it back. The first pins were 1/0.15. The strong tail stays on for the regeneration delay after clkb rises, and drove them through that delay: the slice drew 378 uW at tt in the clean-clone CI run of commit 70f8541. Pins of 1/0.6 bring that to 369 uW (slice at tt, vin = 0.183 V, drawn comparator). Of the rise from the 325 uW of the CI run with the comparator's schematic in the slice, the tail changes take 14 uW (339 uW with the new comparator's schematic in the slice, same bench and input) and the drawn cell's wiring 30 uW.
 
 The drawn cell decides in 2.87 ns at ss_cold, 1.75 ns at tt and 1.40 ns at ff_hot (`signoff run signoff/comparator.toml`), against 2.93 ns at ss_cold before. The slice's configuration simulates the drawn comparator again. At ff_hot, -0.495 and -0.387 V read 4 and 31, 1 LSB off and within the row (`signoff sim` of the slice bench at ff_hot with the comparator's layout key).
 
@@ -39,4 +39,9 @@ The shortfall that is left, about 1.2 % of each step with the schematic and the 
 
 ## 5 Cost
 
-Held at ground, the tail reaches the pair's turn-on level, the common mode plus a threshold, later at 0.65 V common mode than at 0.3 V, so the integration before the strong tail joins depends on common mode. The offset drift of the drawn cell rose from 0.350 mV (clean CI run of commit 48f823a) to 0.706 mV sigma over 30 seeds at tt; the offset sigmas are 2.74 mV at 0.3 V and 2.32 mV at 0.65 V (`signoff sim signoff/ocoslice.toml comp_offset --corner tt --samples 30 --at vicm=0.65`). That is the fourth attempt of the design note on comparator offset drift. The slice's conversion at tt takes 45.3 ns at 0.183 V against 41.7 ns with the new schematic, from the drawn cell's slower evaluation.
+Held at ground, the tail reaches the pair's turn-on level, the common mode plus a threshold, later at 0.65 V common mode than at 0.3 V, so the integration before the strong tail joins depends on common mode. The offset drift of the drawn cell rose from 0.350 mV (clean CI run of commit 48f823a) to 0.706 mV sigma over 30 seeds at tt; the offset sigmas are 2.74 mV at 0.3 V and 2.32 mV at 0.65 V (`signoff sim signoff/ocoslice.toml comp_offset --corner tt --samples 30 --at vicm=0.65`). That is the fourth attempt of the design note on comparator offset drift. The slice's conversion at tt takes 45.3 ns at 0.183 V against 41.7 ns with the new comparator's schematic in the slice (the same two runs), from the drawn cell's slower evaluation.
+
+## 6 Layout slips on the way
+
+- Two-finger resets. The first drawing made each dp or dn reset a two-finger device with the tail pin as its second finger. At l = 0.15 the kit's generator puts the two gate contacts on opposite sides of the diffusion, and the lower one landed on the ground column, so one finger's gate sat on vss (LVS: 29 nfet in the layout against 28). The pins are now separate devices abutted to the resets, with their gates bridged as elsewhere in the cell.
+- Input shield. Moving the inp and inn buses apart for a vdd shield between them put the via pads of one bus onto the gate-contact rows of the other row of the pair, and shorted inp to inn (LVS). The buses went back to their place; the 2 fF between them stays (section 2).
