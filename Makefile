@@ -14,7 +14,8 @@ JOBS           = $(shell nproc)
 export PATH   := $(abspath $(VENV))/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: all sarlogic layout plots test convert signoff offset-300 slice-mismatch crossings timeout-table clean
+.PHONY: all sarlogic layout plots test convert logic flow signoff offset-300 slice-mismatch crossings \
+        timeout-table model-records clean
 
 all: sarlogic layout
 
@@ -78,6 +79,13 @@ convert: sarlogic layout
 	@sed -n 's/^slice tt vin=\([^:]*\):.*t_conv_ns=\([^,]*\), code=\([0-9]*\), ideal_code=\([0-9]*\).*/\1 \3 \4 \2/p' \
 	    $(BUILD)/convert.log | sort -g | awk '{printf "%-10s %6s %6s %8s\n", $$1, $$2, $$3, $$4}'
 
+# the logic's Icarus bench and reset test, and the stock OpenROAD flow
+logic: $(VENV)/ready
+	$(PYTHON) benches/logic_run.py --work $(BUILD)/logic/run
+
+flow: $(VENV)/ready
+	$(PYTHON) flow/run.py
+
 signoff: sarlogic layout
 	signoff run signoff/ocoslice.toml
 
@@ -93,6 +101,22 @@ slice-mismatch: sarlogic layout
 	signoff sim signoff/ocoslice.toml slice --corner tt --samples 10 \
 	    --at vin=-0.387,-0.0013,0.0091,0.316 -j $(JOBS) --out $(BUILD)/slice-mismatch \
 	    | tee $(BUILD)/slice-mismatch.log
+
+# ------------------------------------------------------------------------------
+# Model records, longer than CI
+# ------------------------------------------------------------------------------
+# The model at the three corners, 100 linearity instances and the twelve DC
+# points at tt, then the full-scale ramp, long spectra and the datasheet plots
+# from their records; table in build/model-records/records.rst
+model-records: sarlogic layout
+	rm -rf $(BUILD)/model-records
+	signoff sim signoff/ocoslice.toml model --corner tt,ss_cold,ff_hot -j 3 \
+	    --out $(BUILD)/model-records/model | tee $(BUILD)/model-records.log
+	signoff sim signoff/ocoslice.toml linearity --corner tt --samples 100 -j $(JOBS) \
+	    --out $(BUILD)/model-records/linearity | tee -a $(BUILD)/model-records.log
+	signoff sim signoff/ocoslice.toml slice --corner tt --samples 0 -j $(JOBS) \
+	    --out $(BUILD)/model-records/slice | tee -a $(BUILD)/model-records.log
+	$(PYTHON) scripts/model_records.py $(BUILD)/model-records --plots doc
 
 # ------------------------------------------------------------------------------
 # Sweeps

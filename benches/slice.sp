@@ -88,7 +88,7 @@ cl_done done 0 5f
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(samp) v(xdut.samp_d) v(xdut.clk) v(xdut.rdy) v(xdut.valid) v(vinp) v(vinn)
+save v(samp) v(xdut.samp_d) v(xdut.clk) v(xdut.rdy) v(xdut.valid) v(xdut.dacgo) v(vinp) v(vinn)
 +    v(xdut.outp) v(xdut.outn) v(xdut.topp) v(xdut.topn) v(vrefp) v(vrefn)
 +    v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(done)
 +    i(vdd_src) i(vrefp_src) i(vrefn_src)
@@ -114,7 +114,7 @@ let power_uw = 1e6*(abs(i_vdd)*supply + abs(i_vrefp)*upper + abs(i_vrefn)*lower)
 echo "power_uw = $&power_uw"
 wrdata slice.dat v(samp) v(xdut.samp_d) v(xdut.clk) v(xdut.rdy) v(xdut.valid)
 +    v(xdut.outp) v(xdut.outn) v(xdut.topp) v(xdut.topn) v(vrefp) v(vrefn)
-+    v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(done)
++    v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(done) v(xdut.dacgo)
 
 * batch mode would run the analysis a second time after this block
 quit

@@ -23,7 +23,7 @@ SETTLE_FLOOR = 0.02
 BIT_NAMES = [f"v(d{bit})" for bit in range(7, -1, -1)]
 NAMES = ["v(samp)", "v(xdut.samp_d)", "v(xdut.clk)", "v(xdut.rdy)", "v(xdut.valid)",
          "v(xdut.outp)", "v(xdut.outn)", "v(xdut.topp)", "v(xdut.topn)",
-         "v(vrefp)", "v(vrefn)", "v(done)"] + BIT_NAMES
+         "v(vrefp)", "v(vrefn)", "v(done)", "v(xdut.dacgo)"] + BIT_NAMES
 SAMPLE_NAMES = ["v(samp)", "v(xdut.samp_d)", "v(xdut.topp)", "v(xdut.topn)", "v(vinp)", "v(vinn)"]
 
 
@@ -113,6 +113,16 @@ def measure(wave, vin, vdd, gain=1.0):
         raise WaveformError("clk and rdy edges are out of order")
     evaluation = falls - rises
 
+    # rdy to the dacgo edge of each of the first seven decisions
+    strobes = []
+    for index, strobe in enumerate(ready[:7]):
+        toggles = np.concatenate([edges("v(xdut.dacgo)", 1, strobe, rises[index + 1]),
+                                  edges("v(xdut.dacgo)", -1, strobe, rises[index + 1])])
+        if toggles.size != 1:
+            raise WaveformError(f"dacgo changed {toggles.size} times between rdy {index + 1} and "
+                                "the next clk rise, expected once")
+        strobes.append(toggles[0] - strobe)
+
     # attenuation by charge, comparator in reset
     t_held = t_samp_d - BEFORE
     t_step = rises[0] - BEFORE
@@ -155,6 +165,7 @@ def measure(wave, vin, vdd, gain=1.0):
         "sampled_error_lsb": (held - vin) / lsb,
         "start_wait_ns": (rises[0] - t_samp) * 1e9,
         "eval_max_ns": evaluation.max() * 1e9,
+        "rdy_dacgo_max_ns": max(strobes) * 1e9,
         "dac_settle_max_lsb": float(np.max(np.abs(settle))),
     }
     for index, value in enumerate(evaluation):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*(?:$|\s)")
-LOGS = ("run.log", "post.log")
+LOGS = ("run.log", "post.log", "command.log")
 
 
 @dataclass

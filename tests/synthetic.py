@@ -22,6 +22,9 @@ def logic(time, toggles, start):
     return value
 
 
+DACGO_DELAY = [0.9e-9, 0.8e-9, 1.3e-9, 0.7e-9, 0.9e-9, 0.8e-9, 0.9e-9]
+
+
 def conversion(code=0b10110101, alpha=0.9, t_conv=52e-9, held=0.0123, eval_time=1.0e-9):
     """Waveforms of one conversion whose figures are known by construction."""
     time = np.arange(0, 113.5e-9, 5e-12)
@@ -42,6 +45,10 @@ def conversion(code=0b10110101, alpha=0.9, t_conv=52e-9, held=0.0123, eval_time=
     wave["v(xdut.rdy)"] = logic(time, sorted(rises + ready), True)
     wave["v(xdut.valid)"] = logic(time, sorted([f - 0.1e-9 for f in falls] + [f + 0.2e-9 for f in falls]), False)
     wave["v(done)"] = logic(time, [t_done, 100.5e-9], False)
+
+    # dacgo toggles once for each of the first seven decisions
+    wave["v(xdut.dacgo)"] = logic(time, [strobe + DACGO_DELAY[index] for index, strobe in enumerate(ready[:7])],
+                                  False)
 
     # latch outputs follow each decision 0.2 ns after its clk rise
     outp_toggles, outn_toggles, state = [], [], 0

@@ -9,7 +9,7 @@ import numpy as np
 from benches.slice_post import NAMES, T_STOP, measure, sample_gain, settling_left
 from model.transfer import ideal_code
 from model.waveform import WaveformError, read_wrdata
-from tests.synthetic import VDD, conversion, write_table
+from tests.synthetic import DACGO_DELAY, VDD, conversion, write_table
 
 
 # ------------------------------------------------------------------------------
@@ -182,3 +182,22 @@ def test_sample_gain_needs_an_input():
     wave["v(vinn)"] = wave["v(samp)"] * 0 + 0.9
     with pytest.raises(WaveformError):
         sample_gain(wave, VDD)
+
+
+# ------------------------------------------------------------------------------
+# dacgo
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("delays", [DACGO_DELAY, DACGO_DELAY[::-1]])
+def test_slowest_dacgo_is_reported_in_either_order(delays, monkeypatch):
+    monkeypatch.setattr("tests.synthetic.DACGO_DELAY", list(delays))
+    figures = measure(conversion(), vin=0.0123, vdd=VDD)
+    assert figures["rdy_dacgo_max_ns"] == pytest.approx(1.3, abs=0.02)
+
+
+def test_second_dacgo_edge_in_a_cycle_fails():
+    wave = conversion()
+    time = wave["time"]
+    glitch = (time > 17.7e-9) & (time < 17.9e-9)
+    wave["v(xdut.dacgo)"] = np.where(glitch, VDD - wave["v(xdut.dacgo)"], wave["v(xdut.dacgo)"])
+    with pytest.raises(WaveformError):
+        measure(wave, vin=0.0123, vdd=VDD)

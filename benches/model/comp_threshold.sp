@@ -1,0 +1,183 @@
+comp_threshold -- comparator decision threshold at two common modes by secant steps
+* ==============================================================================
+* comp_threshold.sp -- comparator threshold by secant steps
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Options
+* ------------------------------------------------------------------------------
+.option reltol=1e-4 abstol=1e-13 vntol=1e-7
+
+* ------------------------------------------------------------------------------
+* Parameters
+* ------------------------------------------------------------------------------
+* Common modes cm_a and cm_b, written by the caller
+.include $RUN/comp_threshold.param
+.csparam cm_first    = {cm_a}
+.csparam cm_second   = {cm_b}
+* Clock: reset, then one evaluation, cut short once a raw node passes v_won
+.param t_rise        = 0.5n
+.param t_edge        = 100p
+.csparam t_stop      = {t_rise + 4n}
+.csparam t_step      = 40p
+.csparam v_won       = {0.75*vdd}
+* Raw-node split up to which the response is taken as linear in the input
+.csparam v_lin       = 0.3
+* Steering steps towards the threshold
+.csparam step_wide   = 1m
+.csparam step_narrow = 0.3m
+.csparam step_close  = 0.6m
+* CDAC top plate, kit MIM side in um (about 1.4 pF)
+.param top_side      = 26.5
+
+* ------------------------------------------------------------------------------
+* Sources
+* ------------------------------------------------------------------------------
+* The devices ahead of xdut are placed as in the comp_offset bench, so that a
+* seed draws the same mismatch for the comparator in both benches.
+vsupply  vdd_src  0        {vdd}
+rsupply  vdd_src  vdd      1
+rground  vss      0        1
+
+* Inputs through the CDAC's source impedance
+vinp_src  inp_src  0       {cm_a}
+rinp      inp_src  inp     1k
+xtopp     inp      vss     sky130_fd_pr__cap_mim_m3_1  w={top_side}  l={top_side}
+vinn_src  inn_src  0       {cm_a}
+rinn      inn_src  inn     1k
+xtopn     inn      vss     sky130_fd_pr__cap_mim_m3_1  w={top_side}  l={top_side}
+
+* Clock: kit inverter standing in for the clock generator's buffer
+vclk_src  clk_src  0       pwl(0 {vdd} {t_rise} {vdd} {t_rise+t_edge} 0)
+rclk      clk_src  clk_in  100
+xclkbuf   clk_in   vss  vss  vdd  vdd  clk  sky130_fd_sc_hd__inv_4
+
+* ------------------------------------------------------------------------------
+* DUT
+* ------------------------------------------------------------------------------
+xdut  inp  inn  clk  outp  outn  valid  vdd  vss  comparator
+
+* Loads standing in for the SAR logic's mux inputs and the clock generator
+cload_outp   outp   vss  25f
+cload_outn   outn   vss  25f
+cload_valid  valid  vss  10f
+
+* ------------------------------------------------------------------------------
+* Control
+* ------------------------------------------------------------------------------
+* Every run starts from the operating point in reset, so no earlier decision
+* is held anywhere in the comparator, and the input is moved with alter,
+* which keeps the circuit and its mismatch as parsed. The raw-node split of
+* each run is written out, and the threshold is taken from those tables
+* afterwards. The steps here only steer the input towards it. Actions: 0
+* probe, 1 wide step towards the threshold, 2 narrow step, 3 secant of the
+* last two runs at the last instant both were linear, 4 narrow step unless
+* the last two runs already lie within step_close of each other.
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save xdut.rawp xdut.rawn
+
+* Values that outlive a run are kept in variables, because a vector belongs
+* to the plot of the run that made it.
+let value = cm_first
+set cm_a = "$&value"
+let value = cm_second
+set cm_b = "$&value"
+set seed = 0
+set run = 0
+foreach cm $cm_a $cm_b
+  set actions = ( 0 1 3 2 3 4 )
+  if $run gt 0
+    set actions = ( 0 2 3 2 )
+  end
+  foreach action $actions
+    set skip = 0
+
+    * Input
+    if $action eq 0
+      set v = $seed
+    end
+    if $action eq 1
+      let value = $v - $sign*step_wide
+      set v = "$&value"
+    end
+    if $action eq 2
+      let value = $v - $sign*step_narrow
+      set v = "$&value"
+    end
+    if $action eq 4
+      if abs($v - $v_old) lt step_close
+        set skip = 1
+      else
+        let value = $v - $sign*step_narrow
+        set v = "$&value"
+      end
+    end
+    if $action eq 3
+      let t_fit = min($t_lin, $t_lin_old)
+      let near = abs({$plot_old}.time - t_fit)
+      let y_old = mean({$plot_old}.vd*(near le vecmin(near)))/mean(near le vecmin(near))
+      let near = abs({$plot}.time - t_fit)
+      let y_new = mean({$plot}.vd*(near le vecmin(near)))/mean(near le vecmin(near))
+      let gain = (y_new - y_old)/($v - $v_old)
+      let value = $v - $sign*step_wide
+      if gain gt 0
+        let value = $v - y_new/gain
+      end
+      if value gt $v + 30m
+        let value = $v + 30m
+      end
+      if value lt $v - 30m
+        let value = $v - 30m
+      end
+      set v = "$&value"
+      set seed = "$&value"
+    end
+    if $skip eq 0
+      let vp = $cm + $v/2
+      let vn = $cm - $v/2
+      alter vinp_src dc = $&vp
+      alter vinn_src dc = $&vn
+
+      * Evaluation, stopped once a raw node has won
+      delete all
+      stop when v(xdut.rawp) > $&v_won
+      stop when v(xdut.rawn) > $&v_won
+      tran $&t_step $&t_stop
+
+      * Record
+      let vd = xdut.rawp - xdut.rawn
+      let last = length(vd) - 1
+      let t_end = time[$&last]
+      let value = $run + 1
+      set run = "$&value"
+      wrdata $RUN/comp_threshold_{$run}.txt vd
+      echo "run{$run}_cm = $cm"
+      echo "run{$run}_vid = $v"
+      echo "run{$run}_end = $&t_end"
+
+      * Kept for the next step
+      let over = abs(vd) ge v_lin
+      let value = min(vecmin(time + (1 - over)), t_end)
+      if $run gt 1
+        set plot_old = $plot
+        set t_lin_old = $t_lin
+        set v_old = $v_last
+      end
+      set plot = $curplot
+      set t_lin = "$&value"
+      set v_last = $v
+      let value = 2*(vd[$&last] gt 0) - 1
+      set sign = "$&value"
+    end
+  end
+end
+echo "runs = $run"
+
+* batch mode would run the analysis a second time after this block
+quit
+.endc
+
+.end
