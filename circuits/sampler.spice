@@ -15,13 +15,14 @@ xpp  vinp  ckb  topp  vinp  sky130_fd_pr__pfet_01v8_lvt  w=60  l=0.35  nf=2  ad=
 xnn  vinn  ck   topn  vss   sky130_fd_pr__nfet_01v8_lvt  w=16  l=0.15  nf=2  ad=4.64  as=2.32  pd=33.16   ps=16.58
 xpn  vinn  ckb  topn  vinn  sky130_fd_pr__pfet_01v8_lvt  w=60  l=0.35  nf=2  ad=17.4  as=8.7   pd=121.16  ps=60.58
 
-* Dummies from the opposite input, same size as the PMOS gates
-* Each well sits on the opposite input, so the junction coupling from the
-* input-tied wells reaches both top plates as common mode. The gates go to
-* vdd, not to their own input: a gate on the input turns on while tracking a
-* large input and leaks into the held plate at ff_hot.
-xdp  topp  vdd  vinn  vinn  sky130_fd_pr__pfet_01v8_lvt  w=60  l=0.35  nf=2  ad=8.7   as=17.4  pd=60.58   ps=121.16
-xdn  topn  vdd  vinp  vinp  sky130_fd_pr__pfet_01v8_lvt  w=60  l=0.35  nf=2  ad=8.7   as=17.4  pd=60.58   ps=121.16
+* Coupling caps from the opposite input
+* Each input reaches its own top plate through its PMOS well junction, and a
+* MIM from the same input to the other plate makes that coupling common mode.
+* A dummy PMOS in this place put its drain junction at the differential input,
+* forward biased near full scale at 125 C (design note on the slice at ff,
+* 125 C, 1.62 V). At 3 x 3 um the MIM is about as large as the well junction.
+xcp  topp  vinn  sky130_fd_pr__cap_mim_m3_1  w=3  l=3
+xcn  topn  vinp  sky130_fd_pr__cap_mim_m3_1  w=3  l=3
 
 * ------------------------------------------------------------------------------
 * Clock buffers

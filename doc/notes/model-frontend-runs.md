@@ -70,7 +70,7 @@ Setting up the kit's MOSFET models takes about 10 ms a device instance (decks ru
 
 ## 4 Planted fault
 
-The planted fault makes the sampler's dummy PMOS ten times too wide (600 um, with its junctions drawn to suit). Each dummy's drain junction and gate overlap sit on a top plate. The capacitances run in a copy of the project with the patch applied gives the following alpha.
+The planted fault was first sized on the sampler's dummy PMOS, made ten times too wide (600 um, with its junctions drawn to suit). The capacitances run in a copy of the project with that patch gave the following alpha.
 
 | Corner | alpha | alpha with the fault | c_sampler with the fault (fF) |
 |---|---|---|---|
@@ -78,4 +78,4 @@ The planted fault makes the sampler's dummy PMOS ten times too wide (600 um, wit
 | ss_cold | 0.9326 | 0.8585 | 218.0 |
 | ff_hot | 0.9119 | 0.8181 | 202.2 |
 
-The fault pulls alpha under the specification's 0.84 at ff_hot, where the MIM is low, by 0.022, and at tt by 0.0002. At ss_cold it stays at 0.859.
+The dummies were then replaced by 3 x 3 um coupling MIMs (design note on the slice at ff, 125 C, 1.62 V), and the fault now draws those MIMs ten times too wide (30 x 3 um, tests/faults/sampler_coupling_width.patch). The same frontend command bench in a patched copy of the project (`signoff sim try.toml frontend --corner tt,ff_hot,ss_cold`) gave alpha 0.8371 at tt, 0.8472 at ss_cold and 0.8251 at ff_hot, under the specification's 0.84 at tt and ff_hot.
