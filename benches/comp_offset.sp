@@ -6,13 +6,12 @@ comp_offset -- comparator input offset at both common modes by binary search
 * ------------------------------------------------------------------------------
 * Options
 * ------------------------------------------------------------------------------
-.option reltol=1e-4 abstol=1e-13 vntol=1e-7
+.option reltol=1e-4 abstol=1e-13 vntol=1e-7 klu
 
 * ------------------------------------------------------------------------------
 * Parameters
 * ------------------------------------------------------------------------------
-* vicm is the row's common mode; every run searches both ends of the range,
-* so that one seed gives its own drift
+* vicm is the row's common mode
 .param vicm     = 0.65
 .param vcm      = 0.65
 .param vid      = 0
@@ -23,7 +22,6 @@ comp_offset -- comparator input offset at both common modes by binary search
 * operating point, so a short reset is enough.
 .param t_rise   = 0.5n
 .param t_edge   = 100p
-.csparam t_look = {t_rise + 2.9n}
 .csparam t_stop = {t_rise + 3n}
 * CDAC top plate, kit MIM side in um (about 1.4 pF)
 .param top_side = 26.5
@@ -66,6 +64,10 @@ cload_valid  valid  vss  10f
 * and evaluates once. Ten halvings of +-30 mV leave a 0.06 mV bracket. A step
 * without a decision would steer the search blindly, so every such step is
 * counted and the count is a figure that must stay zero.
+*
+* A step ends once valid has risen, because the latch holds the decision
+* from then on. Runs at the low common mode search that mode alone, and
+* runs at the high one search both, so that each seed gives its own drift.
 .control
 set num_threads=1
 save outp valid
@@ -74,8 +76,14 @@ let offsets = vector(2)
 let cms = vector(2)
 let cms[0] = cm_low
 let cms[1] = cm_high
+let first = 0
+if cm_row lt (cm_low + cm_high)/2
+  let modes = 1
+else
+  let modes = 2
+end
 let index = 0
-repeat 2
+repeat $&modes
   let cm = cms[index]
   alterparam vcm = $&cm
   set lo = -30m
@@ -84,9 +92,12 @@ repeat 2
     let mid = ($lo + $hi)/2
     alterparam vid = $&mid
     reset
+    delete all
+    stop when v(valid) > $&vhalf
     tran 5p $&t_stop
-    meas tran vout    find v(outp)  at=$&t_look
-    meas tran vvalid  find v(valid) at=$&t_look
+    let last = length(time) - 1
+    let vout   = v(outp)[$&last]
+    let vvalid = v(valid)[$&last]
     if vvalid lt vhalf
       let undecided = undecided + 1
     end
@@ -100,18 +111,17 @@ repeat 2
   let index = index + 1
 end
 
-let offset_low_mv  = offsets[0]
-let offset_high_mv = offsets[1]
-let drift_mv       = offset_high_mv - offset_low_mv
-if cm_row lt (cm_low + cm_high)/2
-  let offset_mv = offset_low_mv
-else
-  let offset_mv = offset_high_mv
+let offset_low_mv = offsets[0]
+let offset_mv     = offset_low_mv
+echo "offset_low_mv = $&offset_low_mv"
+if modes gt 1
+  let offset_high_mv = offsets[1]
+  let offset_mv      = offset_high_mv
+  let drift_mv       = offset_high_mv - offset_low_mv
+  echo "offset_high_mv = $&offset_high_mv"
+  echo "drift_mv = $&drift_mv"
 end
 echo "offset_mv = $&offset_mv"
-echo "offset_low_mv = $&offset_low_mv"
-echo "offset_high_mv = $&offset_high_mv"
-echo "drift_mv = $&drift_mv"
 echo "undecided_steps = $&undecided"
 
 * batch mode would run the analysis a second time after this block

@@ -34,18 +34,22 @@ def main():
         figures = {"power_uw": printed["power_uw"]}
         figures.update(measure(wave, vin, vdd, gain))
 
-        # model, from block runs of this corner and sample only
-        model = parameters.direct_current(os.path.join(folder, "model"))
-        vin_cm = corner_parameter("vin_cm")
-        model_code = int(sar.convert(model, vin_cm + vin / 2, vin_cm - vin / 2)[0])
+        # model, from block runs of this corner; a mismatch sample draws other
+        # devices in the block runs than in the slice, so none is compared
+        if not os.environ.get("SIGNOFF_SEED"):
+            model = parameters.direct_current(os.path.join(folder, "model"))
+            vin_cm = corner_parameter("vin_cm")
+            model_code = int(sar.convert(model, vin_cm + vin / 2, vin_cm - vin / 2)[0])
+            figures["model_code"] = model_code
+            figures["model_alpha"] = model.alpha
+            figures["model_fs_in_vpp"] = model.full_scale
+            figures["agreement_lsb"] = abs(model_code - figures["code"])
     except (SpiceError, WaveformError, ValueError) as error:
         print(f"slice_run: {error}", file=sys.stderr)
         return 1
 
-    figures["model_code"] = model_code
-    figures["model_alpha"] = model.alpha
-    figures["model_fs_in_vpp"] = model.full_scale
-    figures["agreement_lsb"] = abs(model_code - figures["code"])
+    if "agreement_lsb" not in figures:
+        print("note: a mismatch sample, so the model is not run beside it")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     if "outp_margin_ns" not in figures:

@@ -9,8 +9,7 @@ The architecture plan was reviewed before design by readers who had no part
 in it, each working concrete cases through it. A second reading of the plan
 and the specification followed. Every fault that held is listed below with its
 severity, the fix that the design carries and the bench or run that covers it.
-Bench names refer to ``signoff/ocoslice.toml``. A cover marked *not built*
-comes with a later part and stands on ``signoff/pending``.
+Bench names refer to ``signoff/ocoslice.toml``.
 
 1 First review
 --------------
@@ -40,7 +39,8 @@ The table below holds the ten faults of the first review.
      - serious
      - Gate sized for f x tau <= 0.36 ns at every corner, checked by
        ``sampler_rv``. The model takes R(v) from a transistor sine run.
-     - ``sampler_rv`` (f x tau). Sine run and model sndr row: *not built*.
+     - ``sampler_rv`` (f x tau); the model bench's transistor sine runs at
+       4.9 and 39 MHz, row sndr.
    * - 3
      - Regular-Vt PMOS devices have no headroom at 0.58 to 0.65 V common
        mode at ss_cold, so late bits time out.
@@ -55,15 +55,16 @@ The table below holds the ten faults of the first review.
      - serious
      - 2.3 x 2.3 um units (9.9 fF at cap low), alpha measured by charge in
        every slice run.
-     - ``slice`` (alpha at every corner), ``comp_offset``. Model attenuation
-       row: *not built*.
+     - ``slice`` (alpha at every corner), ``comp_offset``, model row
+       attenuation.
    * - 5
      - Offset drift between the d7 and d0 common modes becomes DNL at code
        128.
      - serious
      - Offset found at 0.3 and 0.65 V common mode from the same seed.
-     - ``comp_offset`` at both common modes. Linearity from the same seeds:
-       *not built* (model).
+     - ``comp_offset`` at both common modes; row linearity, whose 100
+       instances each take the CDAC units and the offsets at the d7 and d0
+       common modes from one seed.
    * - 6
      - The slice transient and the whole CI exceed their time.
      - serious
@@ -77,7 +78,8 @@ The table below holds the ten faults of the first review.
      - moderate
      - rdy after a replica delay in clkgen, DAC wait started by dacgo.
      - ``slice`` prints the outp margin over rdy and the DAC settling left at
-       each clk rise. Flow constraints: *not built*.
+       each clk rise; the flow's constraints (rows logic_setup_slack and
+       logic_hold_slack).
    * - 8
      - A delay line that passes clk's fall carries a stale timeout into the
        next cycle.
@@ -122,8 +124,9 @@ The second reading found four cases. The table below holds them.
      - serious
      - An always-off dummy PMOS on each top plate with its well on the
        opposite input, so the coupling is common mode.
-     - Circuit fix in place. Hold feedthrough with a moving input and its
-       share of the SNDR: *not built* (model).
+     - The model's feedthrough run (a moving input against the held
+       plates) enters its SNDR. The dummies were later replaced by coupling
+       MIMs (case 29).
    * - 12
      - A valid just after the timeout gives two rdy edges or none.
      - serious
@@ -141,8 +144,8 @@ The second reading found four cases. The table below holds them.
      - dacgo may lead the DAC controls, which shortens settling.
      - moderate
      - ``slice`` prints the settling left at each clk rise.
-     - ``slice`` (dac_settle_*). Flow constraint and the model's settling
-       from the slice run: *not built*.
+     - ``slice`` (dac_settle_*, rdy_dacgo_max_ns); dacgo from the control
+       nets, case 21.
 
 3 Third review
 --------------
@@ -150,9 +153,9 @@ The second reading found four cases. The table below holds them.
 The third reading ran the landed schematics at crossed corners and under
 mismatch, and checked the plan for the drawn core, the model and the flow.
 The table below holds its cases. Cases 20 to 24 are the faults of the plan's
-second review round, and cases 25 and 26 came from running the slice on the
-drawn core. Those marked *not built* come with the model and the logic's flow
-and stand on ``signoff/pending``.
+second review round, cases 25 and 26 came from running the slice on the
+drawn core, and cases 27 to 29 from the model, the logic's benches and the
+flow.
 
 .. list-table::
    :header-rows: 1
@@ -215,21 +218,29 @@ and stand on ``signoff/pending``.
        never reaches the drawn comparator.
      - serious
      - The fault that moves a model figure goes into a block that stays
-       schematic, sized by a run.
-     - *not built* (model).
+       schematic, sized by a run: the sampler's coupling MIMs drawn ten times
+       too wide pull alpha to 0.837 at tt and 0.825 at ff_hot.
+     - ``[[fault]]`` sampler_coupling_width against row attenuation; design
+       note on the model's front-end block runs, section 4.
    * - 21
      - dacgo is a bare flip-flop output while each control passes a loaded
        gate, so dacgo leads the controls and no constraint can forbid it.
      - serious
-     - dacgo derived from the control nets or the controls registered.
-     - ``slice`` row dac_settling; flow *not built*.
+     - dacgo is derived from the control nets (module dac_strobe), armed by
+       the first decided flag (case 27).
+     - ``slice`` rows dac_settling and figure rdy_dacgo_max_ns; the logic
+       bench checks that dacgo never leads the controls; ``strobe_edges`` on
+       transistors; the flow's output delays (case 28).
    * - 22
      - The model's agreement with the slice is circular if it takes the
        full scale from the slice run.
      - moderate
-     - Every model parameter from block runs; the held gain per amplitude
-       from ``sampler_gain``.
-     - model_agreement, *not built*.
+     - Every model parameter comes from block runs that the slice bench
+       makes at the same corner (top-plate capacitances with the comparator
+       in reset, the held transfer per amplitude, the offsets), never from
+       the conversion it is compared with. The bench prints the model's full
+       scale (model_fs_in_vpp) beside the slice's (fs_in_vpp).
+     - Row model_agreement at every corner and input.
    * - 23
      - The added rows push CI past 30 minutes.
      - moderate
@@ -260,7 +271,33 @@ and stand on ``signoff/pending``.
      - Not mended: the sampler's lvt PMOS switches are not off against their
        own injection at 1.62 V. Kept as a row, pending.
      - ``signoff/crossings.toml`` row function_ff_hot_low; design note on the
-       slice at ff, 125 C, 1.62 V.
+       slice at ff, 125 C, 1.62 V. Mended by case 29.
+   * - 27
+     - The first dacgo from the control nets (exclusive OR of each pair)
+       pulses at the sampling edge, where every ctlp rises after its ctln:
+       nine strobe edges in place of seven on transistors.
+     - serious
+     - The strobe is held low by the first decided flag until the first
+       rdy, and each pair is read through a NAND.
+     - ``strobe_edges`` at every corner (seven edges, pulse under 1.1 mV);
+       the logic bench; design note on dacgo from the control nets.
+   * - 28
+     - At the flow's slow corner (ss_n40C_1v60, 5 % derate, clock tree) the
+       controls alone arrive 2.0 to 2.6 ns after rdy and dacgo up to 3.3 ns,
+       against the 1.75 ns budget.
+     - moderate
+     - Not mended after three attempts; on transistors at ss_cold the
+       slice's rdy to dacgo is at most 1.42 ns and the conversion holds.
+     - Row logic_setup_slack, pending; SAR logic datasheet, section 5.
+   * - 29
+     - The always-off dummy PMOS of case 11 puts its drain junction at the
+       differential input, forward biased near full scale at 125 C. It widens
+       the transfer (252 against 250 at ff, 125 C, 1.62 V) and leaks in
+       hold.
+     - moderate
+     - 3 x 3 um MIMs from the opposite input replace the dummies.
+     - ``signoff/crossings.toml`` row function_ff_hot_low; design note on the
+       slice at ff, 125 C, 1.62 V, sections 5 to 7.
 
 4 Run times
 -----------

@@ -30,18 +30,25 @@ def decision_common_modes(alpha, vrefp, vrefn, vin_cm):
 # ------------------------------------------------------------------------------
 # Parameter sets
 # ------------------------------------------------------------------------------
-def front_end(folder, units=None):
+UNIT_GAIN = {"vin": [-1.0, -0.5, 0.0, 0.5, 1.0], "held": [-1.0, -0.5, 0.0, 0.5, 1.0]}
+
+
+def front_end(folder, units=None, held=None):
     """Slice parameters of the DAC, the sampler and the comparator's offsets."""
-    return front_end_runs(folder, units)[0]
+    return front_end_runs(folder, units, held)[0]
 
 
-def front_end_runs(folder, units=None):
-    """front_end's parameters, and the held-transfer run they came from."""
+def front_end_runs(folder, units=None, held=None):
+    """front_end's parameters, and the held-transfer run they came from.
+
+    held replaces the held-transfer run with a table of its own.
+    """
     vrefp = corner_parameter("vrefp")
     vrefn = corner_parameter("vrefn")
     vin_cm = corner_parameter("vin_cm")
     caps = frontend.capacitances(os.path.join(folder, "capacitances"))
-    held = frontend.held_transfer(os.path.join(folder, "held"))
+    if held is None:
+        held = frontend.held_transfer(os.path.join(folder, "held"))
     if units is None:
         units_p, dummy_p = sar.ideal_units(caps["c_dac_p"])
         units_n, dummy_n = sar.ideal_units(caps["c_dac_n"])
@@ -68,9 +75,13 @@ def direct_current(folder):
 
 
 def instance(folder):
-    """One mismatch instance: its own CDAC units and comparator offsets."""
+    """One mismatch instance: its own CDAC units and comparator offsets.
+
+    The sampler's held transfer is taken as a gain of one, because a gain
+    scales every code width alike and leaves DNL and INL unchanged.
+    """
     units = frontend.unit_capacitances(os.path.join(folder, "units"))
-    return front_end(folder, units)
+    return front_end(folder, units, held=UNIT_GAIN)
 
 
 # ------------------------------------------------------------------------------

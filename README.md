@@ -97,15 +97,19 @@ ports are listed below.
 ## 3 Use
 
 The project needs these tools on the machine: `signoff` (the sign-off
-command), ngspice, Yosys with read_slang, Magic, Python 3 with venv, the
-klayout module of `$PYTHON_EXE`, and the sky130A PDK under `$PDK_ROOT`. Python packages are installed by the Makefile into
-`build/venv`. Only a `signoff run` whose last line is SIGNOFF PASS is signed
+command), ngspice, Yosys with read_slang, Magic, Icarus Verilog, OpenROAD
+with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout, Python 3 with
+venv, the klayout module of `$PYTHON_EXE`, and the sky130A PDK under
+`$PDK_ROOT`. Python packages (numpy, scipy, matplotlib, pytest) are
+installed by the Makefile into `build/venv`. Only a `signoff run` whose last line is SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that every failing item is on `signoff/pending`.
 
 The two commands below set up and run on a fresh clone:
 
     make convert    # the twelve DC conversions at tt, with their codes
-    make test       # the unit tests of the measurement and netlist code
+    make test       # the unit tests of the model, measurement and netlist code
+    make logic      # the SAR logic's Icarus bench and reset test
+    make flow       # the SAR logic through the stock OpenROAD flow
 
 `make layout` draws the clock generator and the comparator with Magic into
 `build/gds/`, and `make plots` renders their pictures into `doc/`. The
@@ -115,6 +119,7 @@ longer sweeps are make targets that write their tables under `build/`:
     make timeout-table   # conversion time and resolution per timeout code
     make offset-300      # comparator offset and drift over 300 seeds
     make slice-mismatch  # the slice at four inputs over ten seeds
+    make model-records   # the model's ramp and long spectra, and the datasheet plots
 
 `make signoff` runs the whole configuration at every corner, and `.ci/run`
 is the continuous-integration entry.
@@ -124,12 +129,13 @@ is the continuous-integration entry.
 | Folder | Contents |
 |---|---|
 | circuits | one SPICE subcircuit a block, and the slice top |
-| rtl | sar_logic.sv and its Yosys script |
+| rtl | sar_logic.sv, its Yosys script, and the Icarus bench and reset test in rtl/tb |
 | layout | Magic scripts of the drawn blocks |
-| benches | ngspice decks, one a row group, and the slice's post-processing |
-| model | the waveform reader and the ideal transfer (the error model comes later) |
-| scripts | the netlist writer for the synthesized logic, the layout picture and the sweep tables |
+| benches | ngspice decks, one a row group; the slice, model, linearity and logic command benches; the model's block decks in benches/model |
+| model | the error model (sar.py), its block runs (frontend.py, loop.py, parameters.py), the SNDR and linearity measurement, the waveform reader |
+| flow | the ORFS configuration, constraints and script of sar_logic |
+| scripts | the netlist writer for the synthesized logic, the layout picture, the sweep tables and the model's records and plots |
 | signoff | the configurations, the locked limits and the pending list |
 | sweeps | configurations of the crossed-corner and timeout-code sweeps |
-| doc | block datasheets, the crossed corners, design review and design notes |
+| doc | the slice datasheet, block datasheets, the crossed corners, design review and design notes |
 | tests | unit tests and their inputs |
