@@ -81,6 +81,26 @@ function_ff_hot_low of ``signoff/crossings.toml`` and stands on the pending
 list. The DAC settling is now far from its row at every crossing, and the
 conversion at ss_hot_low keeps 9.5 % of the 70 ns row.
 
+The cause turned out to be the sampler's opposite-input dummy PMOS, whose
+drain junction is forward biased near full scale at 125 C, and 3 x 3 um
+coupling MIMs replaced them (design note on the slice at ff, 125 C, 1.62 V,
+sections 5 to 9). The SAR logic's strobe dacgo was also taken from the
+control nets (design note on dacgo from the control nets), which lengthens
+each bit at the slow corners. ``signoff run signoff/crossings.toml`` at
+commit a25a42f then gave the figures below. The other crossings were not run
+again.
+
+============ ======= ========= ========== ==========
+Crossing     Input   t_conv    Code       Code error
+             (V)     (ns)      (ideal)    (LSB)
+============ ======= ========= ========== ==========
+ss_hot_low   -0.0013 67.7      127 (127)  0
+ss_hot_low   0.495   67.8      246 (246)  0
+ff_hot_low   0.495   50.0      251 (250)  1
+============ ======= ========= ========== ==========
+
+The conversion at ss_hot_low now keeps 3 % of the 70 ns row.
+
 The comparator's bench was run at every crossing on the drawn cell
 (``signoff sim sweeps/crossings.toml comp_decision --corner CROSSINGS``), and
 its noise bench on the schematic copy (``comp_noise``). The table below gives

@@ -304,20 +304,33 @@ flow.
 
 The table below gives the wall time of each configuration's checks in one
 ``.ci/run`` on a clean clone with an empty HOME, on eight cores, at commit
-84983af. The slice benches simulate the drawn comparator and clock generator
-from their extracted layouts.
+457cd6d. The slice benches simulate the drawn comparator and clock generator
+from their extracted layouts, and every slice run also makes the model's
+capacitance, held-transfer and offset block runs.
 
-================================= ================================ ==========
-Configuration                     Checks                           Wall (s)
-================================= ================================ ==========
-signoff/clkgen.toml               DRC, LVS, extraction, bit cycle  about 70
-signoff/comparator.toml           DRC, LVS, decision row, fault    about 65
-signoff/crossings.toml            three slice runs at ss_hot_low   117
-                                  and ff_hot_low, race
-signoff/ocoslice.toml             rows (36 slice runs, 6 under     1062
-                                  mismatch, 60 offset searches),
-                                  sampler fault
-================================= ================================ ==========
+================================= ===================================== ==========
+Configuration                     Checks                                Wall (s)
+================================= ===================================== ==========
+signoff/clkgen.toml               DRC, LVS, extraction, bit cycle       about 90
+signoff/comparator.toml           DRC, LVS, decision row, fault         about 115
+signoff/crossings.toml            three slice runs at ss_hot_low and    166
+                                  ff_hot_low, race
+signoff/ocoslice.toml             rows (42 slice runs, 60 offset        836
+                                  searches, 100 linearity instances,
+                                  the model at three corners, the
+                                  logic bench and the flow)
+signoff/ocoslice.toml             three planted faults                  141
+================================= ===================================== ==========
 
-That ``.ci/run`` took 22 minutes 12 seconds of wall time, building the
-venv, the synthesized logic and both layouts included.
+That ``.ci/run`` took 22 minutes 55 seconds of wall time (1375 s), building
+the venv, the synthesized logic and both layouts included. The first full run
+of the slice's configuration with the model, linearity, logic and flow rows
+took 1470 s on its own, which would have put CI near 30 minutes. Four
+changes brought it down, with the same codes and no judged figure moved by
+more than 0.4 % (power at tt, 368.3 against 369.4 uW at worst):
+KLU as the solver of the slice and offset decks (the slice runs in about two
+thirds of the time), an offset search that ends each step once valid has
+risen and searches only the row's common mode at 0.3 V, linearity instances
+that take the sampler's held transfer as a unit gain (a gain leaves DNL and
+INL unchanged), and slice runs under mismatch that skip the model, whose
+block runs would draw other devices than the slice does.

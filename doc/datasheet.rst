@@ -1,0 +1,387 @@
+.. ==============================================================================
+.. datasheet.rst -- Ocoslice 8-bit 10 MS/s SAR ADC slice
+.. ==============================================================================
+
+Ocoslice, 8-bit 10 MS/s SAR ADC slice
+=====================================
+
+Ocoslice is one 8-bit, 10 MS/s slice of an eight-way time-interleaved SAR ADC
+for a SKY130 wireline receiver. It samples a 1.0 Vpp differential input on
+the top plates of a binary CDAC with lvt transmission gates, steps every
+bottom plate from vrefp to vrefn at the sampling edge, and resolves eight
+bits with a PMOS-input StrongArm comparator. The comparator is clocked by a
+self-timed clock whose evaluation pulse ends when the comparator decides, or
+at the latest when a delay line set by a static 3-bit code on pins times it
+out. The SAR logic is SystemVerilog synthesized to sky130_fd_sc_hd cells,
+whose netlist runs at transistor level inside the loop. This is one slice
+without digital calibration. The eight-phase clock divider, the output
+retimer and a foreground radix calibration are later work.
+
+1 Block diagram
+---------------
+
+The slice is the subcircuit ``ocoslice`` (``circuits/ocoslice.spice``). Its
+blocks and their connections are drawn below.
+
+::
+
+   vinp ──┬─[ sampler ]── topp ──┬────────────[ comparator ]── outp/outn ──┐
+   vinn ──┘  lvt TGs      topn ──┤ CDAC p/n     StrongArm + SR latch        │
+   samp ─────┬─ samp_d ──────┐   │ 128 units     ▲ clk        │ valid      ▼
+             │               │   │ + drivers     │            ▼       [ sar_logic ]── d7..d0, done
+             │               ▼   │ on vrefp/vrefn[ clkgen ]◄── done, dacgo ─ hd cells
+             │         [ sar_logic ]─ctlp/ctln───┘ self-timed     rdy ──►
+             │                                    delay line ◄── dly2..dly0
+   vrefp, vrefn ── CDAC drivers, decoupled in the slice
+
+The blocks are listed below with the datasheet that describes each.
+
+========== =============================================================== ==========================
+Block      Function                                                        Document
+========== =============================================================== ==========================
+sampler    lvt transmission gates, coupling MIMs, clock buffers and samp_d Sampler gate resistance
+cdac       64+32+16+8+4+2+1+1 MIM units a half, inverter drivers           this datasheet, section 8
+comparator PMOS-input StrongArm, SR latch, valid detector (drawn)          StrongArm comparator
+clkgen     self-timed clock, DAC wait, timeout line (drawn)                Self-timed clock generator
+sar_logic  SAR register, DAC controls, dacgo from the control nets         SAR logic
+========== =============================================================== ==========================
+
+2 Operation
+-----------
+
+While samp is high the gates track the input and every bottom plate sits at
+vrefp. When samp falls the gates turn off, and samp_d follows them. Every
+control then rises, all bottom plates step to vrefn, and both top plates
+drop by alpha (vrefp - vrefn) to a common mode near 0.35 V. clkgen raises clk
+one start wait later. The comparator decides, valid rises and clk falls, or
+the timeout ends the evaluation if valid is late. rdy rises once the latch
+outputs have reached sar_logic, which stores the bit and lowers the control
+of the next group on the side that was lower. dacgo changes once the control
+has moved, and clkgen raises the next clk a DAC wait later. After the eighth
+rdy done rises, and d7..d0 hold the code until the next samp.
+
+The transfer is code = floor(128 + 256 vin / FS) clipped to 0..255, offset
+binary, with d7 = 1 when vinp > vinn. FS is the input-referred full scale:
+2 alpha (vrefp - vrefn) divided by the sampler's held gain, where alpha is the
+DAC capacitance over all capacitance on a top plate with the comparator in
+reset. The sampler's charge injection gives a held gain of 1.04 to 1.07, so
+FS lies near 1.03 to 1.08 Vpp, and a 1.0 Vpp input does not clip.
+
+3 Ports
+-------
+
+The ports of ``ocoslice`` are listed below.
+
+============ ========= =============================================================
+Port         Direction Function and level
+============ ========= =============================================================
+vinp, vinn   in        differential input, 0.9 V common mode, 1.0 Vpp full scale
+samp         in        sampling pulse, 0 / vdd, high 12.5 ns every 100 ns, tracks
+                       while high
+dly2..dly0   in        static timeout code, 4 (100) at every corner, legal 4 to 7
+vrefp, vrefn in        references, 1.2 V and 0.6 V, decoupled inside the slice
+d7..d0       out       code, offset binary, valid from done to the next samp
+done         out       high from the last bit to the next samp
+vdd, vss     supply    1.62 to 1.98 V
+============ ========= =============================================================
+
+4 Operating conditions
+----------------------
+
+Every figure of this datasheet holds under the conditions below, which are
+also those of the testbenches.
+
+============================= =================================================
+Condition                     Value
+============================= =================================================
+Supply                        1.62 to 1.98 V, through 1 ohm in the testbenches
+Temperature                   -40 to 125 C
+Sampling rate                 10 MS/s, samp high 12.5 ns, 100 ps edges through
+                              100 ohm
+Input                         0.9 V common mode, 100 ohm source a side
+References                    1.2 V and 0.6 V, each through 20 ohm
+Timeout code                  4 at every corner
+Output load                   5 fF a pin
+Locked corners                tt (27 C, 1.8 V); ss_cold (ss, -40 C, 1.62 V,
+                              res and cap high); ff_hot (ff, 125 C, 1.98 V,
+                              res and cap low)
+============================= =================================================
+
+5 Results over corners
+----------------------
+
+The tables below give every row of the specification and of the project,
+with the worst figure over the inputs, seeds or runs at each corner, and the
+netlist it comes from. Extracted means that the comparator and the clock
+generator are simulated from their extracted layouts and every other block
+from its schematic with estimated wire loads. Model means the error model of
+section 8, whose parameters come from block simulations at the same corner.
+Every figure comes from ``signoff run signoff/ocoslice.toml`` at commit
+a25a42f unless its table names another configuration of that commit. A dash
+marks a corner at which the row is not judged, and bold figures miss their
+limit and stand on ``signoff/pending``.
+
+5.1 Rows of the specification
+.............................
+
+The specification's rows are listed below.
+
+=========================================== ============== ============== =========== ======= ======
+Figure                                      Limit          Netlist        tt          ss_cold ff_hot
+=========================================== ============== ============== =========== ======= ======
+Conversion time, sampling edge to done (ns) <= 70          extracted      48.2        65.6    42.6
+Conversion time, stretch row (ns)           <= 50, stretch extracted      48.2        65.6    42.6
+Code error, typical corner alone (LSB)      <= 1           extracted      1           -       -
+Code error, every corner (LSB)              <= 1           extracted      1           1       1
+Power at 10 MS/s (uW)                       <= 400         extracted      368         -       -
+Model against transistors (LSB)             <= 1           model          0           1       1
+Sampler settling at mid-scale (LSB)         <= 0.5         extracted      0.000       0.009   0.000
+Comparator offset sigma, 0.3 / 0.65 V (mV)  <= 4           extracted      2.74 / 2.32 -       -
+Comparator input noise, estimate (mV rms)   <= 0.8         schematic copy 0.110       0.082   0.158
+Linearity, share of 100 instances passing   >= 0.99        model          1.00        -       -
+Attenuation alpha                           >= 0.84        model          0.9226      0.9306  0.9127
+SNDR, 1.0 Vpp near 4.9 MHz (dB)             >= 46          model          49.26       46.75   49.64
+SNDR, 1.0 Vpp near 39 MHz (dB)              >= 44, stretch model          48.11       36.15   49.28
+Logic bench failures                        0              RTL and gates  0           -       -
+Logic bench codes checked                   >= 256         RTL and gates  256         -       -
+Reset test, unknown outputs                 0              RTL and gates  0           -       -
+Flow setup slack (ns)                       >= 0           routed         **-1.508**  -       -
+Flow hold slack (ns)                        >= 0           routed         0.296       -       -
+Flow detailed-route violations              0              routed         0           -       -
+Flow clock period (ns)                      <= 8.75        constraints    6.50        -       -
+=========================================== ============== ============== =========== ======= ======
+
+The logic and flow rows run once, in Icarus and in the flow's own slow and
+fast corners (SAR logic datasheet), and are filed under tt. The stretch rows
+gate nothing. Conversion takes more than 50 ns at ss_cold, and at 39 MHz the
+sampler's tracking lag at ss_cold costs the SNDR. The model's code differs
+from the transistor code by 1 LSB at four of the 36 points (-0.387, -0.495
+and 0.495 V at ff_hot, 0.495 V at ss_cold) and agrees at the rest.
+
+5.2 Rows of the project
+.......................
+
+The project's own rows guard faults found on the way (design review). They
+are listed below.
+
+========================================= ======= ========= =========== ======= ======
+Figure                                    Limit   Netlist   tt          ss_cold ff_hot
+========================================= ======= ========= =========== ======= ======
+Input-referred full scale (Vpp)           >= 1.0  extracted 1.048       1.073   1.032
+CDAC settling left at a clk rise (LSB)    <= 0.5  extracted 0.045       0.046   0.022
+rdy edges at a late valid, least and most 1 and 1 extracted 1, 1        1, 1    1, 1
+Comparator offset drift sigma (mV)        <= 0.4  extracted **0.706**   -       -
+Comparator offset sigma, target (mV)      <= 3.2  extracted 2.74 / 2.32 -       -
+Offset search steps without a decision    0       extracted 0           -       -
+Code error under mismatch, 3 seeds (LSB)  <= 3    extracted 1           -       -
+Model conversion time, one timeout (ns)   <= 70   model     49.4        68.1    43.4
+========================================= ======= ========= =========== ======= ======
+
+5.3 Drawn cells and crossed corners
+...................................
+
+Each drawn cell has its own configuration with one row on the cell alone,
+and the slowest and the fastest-lowest crossings have rows of their own. The
+table below gives them, from ``signoff run`` of the configuration named, at
+the same commit. Every configuration below ends in SIGNOFF PASS.
+
+========================================= ======================= ======= ==== ======= ======
+Figure                                    Configuration           Limit   tt   ss_cold ff_hot
+========================================= ======================= ======= ==== ======= ======
+Comparator, 1 LSB decision (ns)           signoff/comparator.toml <= 3.0  1.75 2.87    1.40
+Clock generator, bit cycle at code 4 (ns) signoff/clkgen.toml     <= 8.75 4.21 6.00    3.53
+========================================= ======================= ======= ==== ======= ======
+
+At the crossings (``signoff/crossings.toml``) the slice converts in
+67.8 ns at ss, 125 C, 1.62 V with no code error at -0.0013 and 0.495 V, and
+gives a code error of 1 LSB at 0.495 V at ff, 125 C, 1.62 V (251 against
+250). The crossed-corner datasheet holds the full sweep.
+
+The noise figure is an estimate from .noise on a copy of the comparator's
+input stage at its operating point, because ngspice has no periodic noise
+analysis. Power and offset are stated at the typical corner only, as the
+specification asks. The slice has no feedback amplifier and no bias
+generator, so no stability or start-up row applies.
+
+6 Timing and the timeout code
+-----------------------------
+
+Each decision ends when valid rises or when the timeout line fires, and the
+line's length is set by the static code on dly2..dly0. The code is 4 at every
+corner, and the legal range is 4 to 7, chosen in the self-timed clock
+generator datasheet, section 2, from the smallest input that each code still
+resolves (design note on timeout code 3 cutting decisions at ff_hot). The
+table below gives the timeout per code on the extracted clock generator, from
+the self-timed clock generator datasheet, section 2 (``signoff sim
+signoff/ocoslice.toml clkgen --corner C``).
+
+==== =========== ======= ============ ===========
+Code ff_hot (ns) tt (ns) ss_cold (ns) ss_hot (ns)
+==== =========== ======= ============ ===========
+0    0.81        1.05    1.64         1.70
+1    1.16        1.43    2.18         2.36
+2    1.43        1.72    2.63         2.83
+3    1.75        2.08    3.12         3.51
+4    2.06        2.41    3.58         4.07
+5    2.37        2.76    4.06         4.73
+6    2.63        3.05    4.47         5.26
+7    2.93        3.39    4.92         5.90
+==== =========== ======= ============ ===========
+
+.. image:: plot_timeout.png
+
+The conversion is built from the start wait, seven bit cycles and the last
+decision with its store. The table below gives the delays of one bit cycle
+from the model's block runs (``signoff run signoff/ocoslice.toml``, model
+bench, loop block runs at code 4) and the model's conversion time with one
+decision cut by the timeout, which the project's row model_conversion_time
+holds to 70 ns.
+
+======================================================== ==== ======= ======
+Delay (ns)                                               tt   ss_cold ff_hot
+======================================================== ==== ======= ======
+samp to samp_d                                           0.67 0.91    0.57
+samp_d to the first clk rise (start wait)                2.41 2.96    2.14
+clk rise to valid, 1 LSB at the d0 common mode           1.88 2.81    1.76
+valid to rdy, worst                                      1.07 1.46    0.86
+rdy to the slowest control, worst                        0.48 0.74    0.42
+rdy to dacgo, worst                                      0.86 1.37    0.70
+dacgo to the next clk rise (DAC wait), worst             2.37 2.91    2.13
+Timeout at code 4                                        2.39 3.55    2.04
+Last rdy to done                                         0.27 0.42    0.21
+Bit cycle, longest measured                              6.15 8.28    5.48
+Conversion, one decision timed out (model)               49.4 68.1    43.4
+Conversion, slice on transistors, worst of twelve inputs 48.2 65.6    42.6
+======================================================== ==== ======= ======
+
+7 Power
+-------
+
+The slice draws from vdd, vrefp and vrefn, each counted as drawn whichever
+way its current flows, averaged over one 100 ns period from the sampling
+edge. The table below gives the range over the twelve DC inputs. Only the
+typical corner is judged.
+
+======= ================= ================ ===========
+Corner  Power, least (uW) Power, most (uW) Judged
+======= ================= ================ ===========
+tt      360               368              yes, <= 400
+ss_cold 275               281              no
+ff_hot  532               544              no
+======= ================= ================ ===========
+
+8 Linearity and spectra
+-----------------------
+
+The error model (``model/sar.py``) converts an input as the slice does: the
+sampler's held transfer, the bottom-plate step and one raise a decision, with
+each step the reference difference times a group's capacitance over all
+capacitance on its top plate. It adds the sampler's tracking lag tau(v)
+dv/dt from a transistor sine run, the feedthrough of a moving input into the
+held plates, the comparator's offset against common mode, kT/C and
+comparator noise drawn from a fixed seed, the DAC settling left at each clk
+rise, and the timeout through the comparator's regeneration time constant.
+Every parameter comes from block simulations at the same corner and never
+from the slice conversion it is compared with. In every slice run the same
+bench runs the capacitance, held-transfer and offset block runs and prints
+the model's code beside the transistor code. The largest difference over the
+twelve inputs and three corners is 1 LSB (row model_agreement).
+
+Linearity is judged over 100 instances, each a fixed seed of the kit's
+mismatch models at tt that sets the CDAC's units and the comparator's offsets
+at the d7 and d0 common modes, followed by a ramp of 64 hits a code through
+the model. The offset drift between the two common modes sets the DNL at the
+major transitions, and the MIM units matter less: their measured sigma is
+0.22 % a unit (design note on the model's front-end block runs, section 2).
+The DNL and INL over the 100 instances are plotted below, from ``make
+model-records`` at commit 457cd6d, where the largest DNL was 0.30 LSB and the
+largest INL 0.28 LSB, and every instance passed.
+
+.. image:: plot_linearity.png
+
+SNDR is measured on a coherent record of 4096 codes of a 1.0 Vpp sine near
+4.9 MHz (and near 39 MHz for the stretch row), with the noise sources drawn
+from a fixed seed. ``make model-records`` also runs a full-scale ramp of 256
+hits a code through the nominal model without noise, and records of 16384
+codes at both tones. The table below gives its results, from the target run
+at commit 457cd6d. The INL at ss_cold comes from the sampler's held
+transfer, whose gain falls by about 0.2 % towards the ends of the range
+there. With that transfer made linear, the same ramp through the same
+model record gives 0.03 LSB. At 39 MHz
+the tracking lag of the gates at ss_cold limits the SNDR, and the stretch
+row is missed at that corner.
+
+======= =========== ============= ============= ================= ================
+Corner  FS_in (Vpp) DNL max (LSB) INL max (LSB) SNDR 4.9 MHz (dB) SNDR 39 MHz (dB)
+======= =========== ============= ============= ================= ================
+tt      1.0488      0.022         0.102         49.27             48.11
+ss_cold 1.0709      0.031         0.383         46.77             36.15
+ff_hot  1.0274      0.020         0.022         49.63             49.28
+======= =========== ============= ============= ================= ================
+
+The spectrum of the worst corner is plotted below.
+
+.. image:: plot_spectrum.png
+
+The model's transfer at tt is plotted below with the slice's twelve
+transistor codes from the same make target. The timeout plot of section 6 is
+drawn by the same target from the table in the self-timed clock generator
+datasheet.
+
+.. image:: plot_transfer.png
+
+9 Layout of the drawn core
+--------------------------
+
+The comparator and the clock generator are drawn by short Magic Tcl scripts
+from the kit's device generators (``layout/comparator.tcl``,
+``layout/clkgen.tcl``, ``make layout``). Each has its own configuration of
+kind analog, which holds the cell to zero DRC errors, an LVS match and its
+own row, and extracts the netlist that the slice simulates. The comparator
+measures 20.0 by 37.9 um, with its input pair in common centroid between
+dummy fingers and its two halves mirrored, and the clock generator 27.8 by
+42.4 um (StrongArm comparator datasheet and self-timed clock generator
+datasheet, sections on layout). Their pictures are below (``make
+plots``). The sampler, the CDAC and the logic stay schematic with estimated
+wire loads.
+
+.. image:: layout_comparator.png
+
+.. image:: layout_clkgen.png
+
+10 Design notes
+---------------
+
+Each design failure met on the way is kept in ``doc/notes`` with its cause
+and fix. The notes are listed below by title.
+
+- Benches: ngspice repeats the analysis after the control block
+- clkgen: non-monotonic timeout code at ss_cold
+- Clock generator: a DAC wait that follows the CDAC
+- clkgen: abutted guard rings fail Magic's DRC
+- clkgen: drawn wiring slows both delay lines
+- Comparator at exact balance
+- Comparator offset drift between the d7 and d0 common modes
+- comp_decision: the extracted comparator decides at its balanced point
+- The drawn comparator in the slice
+- Comparator offset set by the cross-coupled PMOS
+- Comparator: drawn wiring slows the decision at ss_cold
+- Model: charge meters for the capacitance runs
+- Model: front-end block runs
+- Model: comparator and loop block runs
+- Sampler dummy gate
+- Slice: DAC wait too short at the fast corners
+- Slice: dacgo taken from the control nets
+- The slice at ff, 125 C, 1.62 V
+- Slice: codes at the ends of the range
+- Slice: sampler charge injection read as a code error
+- Slice: timeout code 3 cuts decisions at ff_hot
+
+11 Scope
+--------
+
+This is one slice without digital calibration. The comparator's offset, the
+CDAC's mismatch and the slice's gain are not trimmed, and the full scale of
+each slice differs with its own alpha and held gain. The eight-phase clock
+divider, the output retimer and a foreground radix calibration are later
+work, as are the other seven slices.

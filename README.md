@@ -24,60 +24,65 @@ inside the loop. This is one slice without digital calibration.
 
 ## 1 Results
 
-The figures below come from one `.ci/run` on a clean clone with an empty
-HOME at commit 84983af (exit 0 after 1332 s, 22 min 12 s on eight cores).
-The slice rows come from `signoff run signoff/ocoslice.toml`, whose slice
-benches simulate the drawn comparator and clock generator from their
-extracted layouts and every other block from its schematic. The columns
-ss_hot and ff_hot_low are the crossings at ss and ff, 125 C and 1.62 V
-(`signoff run signoff/crossings.toml`). Each figure is the worst over the
-inputs run at that corner.
+The full results, with every row of the specification, its netlist and the
+run that made it, are in section 5 of the slice's datasheet, Ocoslice, 8-bit
+10 MS/s SAR ADC slice. The
+figures below come from `signoff run` of every configuration in `signoff/`
+at commit a25a42f. The slice rows come from `signoff run
+signoff/ocoslice.toml`, whose slice benches simulate the drawn comparator
+and clock generator from their extracted layouts and every other block from
+its schematic. Model figures come from the error model, whose parameters
+come from block simulations at the same corner. The columns ss_hot and
+ff_hot_low are the crossings at ss and ff, 125 C and 1.62 V (`signoff run
+signoff/crossings.toml`). Each figure is the worst over the inputs run at
+that corner.
 
 | Figure | Limit | Netlist | tt | ss_cold | ff_hot | ss_hot | ff_hot_low |
 |---|---|---|---|---|---|---|---|
-| Conversion time, sampling edge to done (ns) | 70 | core extracted | 45.3 | 60.8 | 40.2 | 63.3 | |
-| Code error against the input-referred full scale (LSB) | 1 | core extracted | 1 | 1 | 1 | 0 | **2** |
-| Power at 10 MS/s, supply and references (uW) | 400 | core extracted | 369 | | | | |
-| Input-referred full scale (Vpp) | 1.0 min | core extracted | 1.048 | 1.075 | 1.032 | | |
-| CDAC settling left at a clk rise (LSB) | 0.5 | core extracted | 0.082 | 0.016 | 0.220 | | |
+| Conversion time, sampling edge to done (ns) | 70 | core extracted | 48.2 | 65.6 | 42.6 | 67.8 | |
+| Code error against the input-referred full scale (LSB) | 1 | core extracted | 1 | 1 | 1 | 0 | 1 |
+| Model code against transistor code (LSB) | 1 | model | 0 | 1 | 1 | | |
+| Power at 10 MS/s, supply and references (uW) | 400 | core extracted | 368 | | | | |
+| Input-referred full scale (Vpp) | 1.0 min | core extracted | 1.048 | 1.073 | 1.032 | | |
+| CDAC settling left at a clk rise (LSB) | 0.5 | core extracted | 0.045 | 0.046 | 0.022 | | |
 | Sampler settling error at mid-scale (LSB) | 0.5 | schematic | 0.000 | 0.009 | 0.000 | | |
 | Comparator offset sigma, 30 seeds, 0.3 / 0.65 V (mV) | 4 | extracted | 2.74 / 2.32 | | | | |
 | Comparator offset drift sigma, 30 seeds (mV) | 0.4 | extracted | **0.706** | | | | |
 | Comparator input noise, estimate from .noise (mV rms) | 0.8 | schematic copy | 0.11 | 0.08 | 0.16 | | |
+| Attenuation alpha | 0.84 min | model | 0.923 | 0.931 | 0.913 | | |
+| SNDR, 1.0 Vpp near 4.9 MHz (dB) | 46 min | model | 49.3 | 46.8 | 49.6 | | |
+| Linearity, share of 100 instances passing | 0.99 min | model | 1.00 | | | | |
+| Logic bench failures, codes, unknown outputs after reset | 0, 256, 0 | RTL and gates | 0, 256, 0 | | | | |
+| Flow setup slack at the slow corner (ns) | 0 min | routed | **-1.508** | | | | |
 | Code error under mismatch, 3 seeds (LSB) | 3 | core extracted | 1 | | | | |
-| Comparator, 1 LSB decision from the opposite state (ns) | 3.0 | extracted | 1.75 | 2.87 | 1.40 | | |
-| Clock generator, decided bit cycle at code 4 (ns) | 8.75 | extracted | 4.21 | 6.00 | 3.53 | | |
 
 Figures in bold miss their limit and stand on `signoff/pending` with their
-reasons. The comparator's and the clock generator's own configurations end
-in SIGNOFF PASS with zero DRC errors in both decks and an LVS match, and the
-comparator's planted latch-node load is caught; so is the sampler's planted
-clock-phase fault in the slice's configuration.
+recorded attempts and best figures. `signoff run signoff/ocoslice.toml` ends
+in SIGNOFF OPEN with only those two rows failing, and the other three
+configurations end in SIGNOFF PASS. The comparator's and the clock
+generator's own configurations hold zero DRC errors in both decks and an LVS
+match. Every planted fault is caught: the comparator's latch-node load, the
+sampler's clock phase, the sampler's coupling MIMs drawn ten times too wide
+(which pulls the model's alpha under 0.84) and the raised side swapped in
+sar_logic.sv.
 
-The comparator holds its tail at ground in reset. With a floating tail, as
-first drawn, the slice read 2 LSB off at ff_hot (design note on the drawn
-comparator in the slice). The price is offset drift: 0.706 mV over 30 seeds
-and 0.565 mV over 300 seeds of the drawn cell (`make offset-300`), against
-0.350 mV for the drawn cell with the floating tail; the offset sigmas over
-300 seeds are 2.59 and 2.41 mV. At ff, 125 C and 1.62 V the transfer is
-wider than the charge-measured full scale, mostly because the sampler's lvt
-PMOS switches do not turn off against their own charge injection at that
-supply, and 0.495 V reads 252 against 250 (design note on the slice at ff,
-125 C, 1.62 V). The crossed corners are in the
-crossed-corner datasheet, and the timeout code is chosen in the self-timed
-clock generator datasheet. `make slice-mismatch` (ten seeds at -0.387,
--0.0013, 0.0091 and 0.316 V, tt, drawn core) gave code errors of 0 to 1 LSB
-at every input, against the 3 LSB bound of the mismatch row.
+The comparator holds its tail at ground in reset, and the price is offset
+drift: 0.706 mV over 30 seeds and 0.565 mV over 300 seeds of the drawn cell
+(`make offset-300`), against 0.350 mV with the floating tail that the slice
+could not use (design note on the drawn comparator in the slice). The SAR
+logic's strobe dacgo is taken from the control nets, so it cannot lead them.
+That costs 0.6 to 0.7 ns a bit at the slow corners, and at the flow's slow
+Liberty corner the controls and the strobe miss the 1.75 ns budget from rdy,
+while on transistors at ss_cold rdy to dacgo takes at most 1.42 ns (SAR
+logic datasheet, section 5). The sampler's opposite-input dummy PMOS were
+replaced by coupling MIMs, which mended the transfer at ff, 125 C and
+1.62 V (design note on the slice at ff, 125 C, 1.62 V).
 
 Power and offset are stated at the typical corner only, as the specification
 asks. The slice has no feedback amplifier and no bias generator (references
 and the sampling pulse come from outside), so no stability or start-up row
-applies.
-
-Rows that are not met yet, and parts of the specification that are not
-built yet (the model, the logic's own bench and flow), are listed in
-`signoff/pending` with their reasons. Only a `signoff run` whose last line is
-SIGNOFF PASS is signed off.
+applies. This is one slice without digital calibration. Only a `signoff run`
+whose last line is SIGNOFF PASS is signed off.
 
 ## 2 Ports
 

@@ -128,4 +128,4 @@ Two other changes were tried in the scratch testbench of section 5 and not run o
 
 ## 9 Status
 
-Attempts 2 and 3 both meet the row at 1 LSB (251 against 250 at +0.495 V, 4 against 5 at -0.495 V). The other crossings, tt, ss_cold, ss_hot_low and the full set of inputs were not run with either change. About 0.4 LSB of outward error remains with the drawn comparator, from its input capacitance near vdd.
+Attempt 2 is the design: the sampler carries the 3 x 3 um coupling MIMs in place of the dummy PMOS. The later samp_d of attempt 3 was not taken, because it only moves the point at which the bench reads the gain and costs conversion time. With attempt 2, `signoff run signoff/crossings.toml` at commit a25a42f gave 1 LSB at 0.495 V at ff_hot_low (251 against 250), meeting function_ff_hot_low, and `signoff run signoff/ocoslice.toml` at the same commit held every slice row at the twelve inputs and three locked corners. About 0.4 LSB of outward error remains with the drawn comparator, from its input capacitance near vdd.
