@@ -334,3 +334,7 @@ risen and searches only the row's common mode at 0.3 V, linearity instances
 that take the sampler's held transfer as a unit gain (a gain leaves DNL and
 INL unchanged), and slice runs under mismatch that skip the model, whose
 block runs would draw other devices than the slice does.
+
+Since that run, ``.ci/run`` starts the slice's configuration on every core
+and runs the other three beside it on two cores, one after another, so that
+they fill the cores that the slice's last runs leave idle.
