@@ -141,7 +141,7 @@ The second reading found four cases. The table below holds them.
        by that gain, and must stay at least 1.0 Vpp.
      - ``slice`` (sample_gain, fs_in_vpp, row sampler_full_scale).
    * - 14
-     - dacgo may lead the DAC controls, which shortens settling.
+     - dacgo may come ahead of the DAC controls, which shortens settling.
      - moderate
      - ``slice`` prints the settling left at each clk rise.
      - ``slice`` (dac_settle_*, rdy_dacgo_max_ns); dacgo from the control
@@ -224,12 +224,12 @@ flow.
        note on the model's front-end block runs, section 4.
    * - 21
      - dacgo is a bare flip-flop output while each control passes a loaded
-       gate, so dacgo leads the controls and no constraint can forbid it.
+       gate, so dacgo runs ahead of the controls and no constraint can forbid it.
      - serious
      - dacgo is derived from the control nets (module dac_strobe), armed by
        the first decided flag (case 27).
      - ``slice`` rows dac_settling and figure rdy_dacgo_max_ns; the logic
-       bench checks that dacgo never leads the controls; ``strobe_edges`` on
+       bench checks that dacgo never runs ahead of the controls; ``strobe_edges`` on
        transistors; the flow's output delays (case 28).
    * - 22
      - The model's agreement with the slice is circular if it takes the

@@ -85,7 +85,7 @@ far against a reference model of the sequence, and it counts every control
 and dacgo edge that lasts 1 ps or more, so each step must lower exactly one
 control and toggle dacgo exactly once (none on the eighth). At every dacgo
 edge the strobe must already equal the parity of the raised groups, so it
-can lag the controls but never lead them. It then runs a comparator timeout
+can lag the controls but never precede them. It then runs a comparator timeout
 (outp and outn both low) at each of the eight steps for six codes, which
 must store 0, and a reset after each number of steps from 0 to 8 followed by
 a whole conversion.
@@ -184,9 +184,9 @@ The strobe lag bound is the earliest arrival of dacgo through the fall of a
 control (minimum delays) less the latest fall of that control at its pin
 (maximum delays), the smallest over the fourteen controls. It is a bound that
 sets the fast and the slow timing of one net against each other, with the
-derate on both, and not a measured lead. On transistors the strobe follows
+derate on both, and not a measured early edge. On transistors the strobe follows
 the controls by construction (section 6), and the slice's settling left at
-each clk rise shows no sign of a lead.
+each clk rise shows no sign of an early strobe.
 
 The slow corner misses the 1.75 ns budget from rdy to the outputs. The
 controls alone arrive 2.0 to 2.6 ns after rdy there: the clock tree takes
@@ -233,7 +233,7 @@ stay high (control_dip_v).
 When samp_d falls, both controls of every group rise, but not together. The
 ctlp gate is an a21oi with the inverted bit (1 in reset) on one of its A
 inputs, so it pulls up through one PMOS of its A pair, while the ctln gate
-pulls up through two. In group 6, with the largest load, ctln6 leads ctlp6 by
+pulls up through two. In group 6, with the largest load, ctln6 rises before ctlp6 by
 group6_skew_ns, and between the two edges the group reads as raised. The
 first strobe, without the armed flag and with r_k the exclusive OR of the two
 controls, pulsed to 1.267 V (tt), 1.240 V (ss_cold) and 1.567 V (ff_hot) there

@@ -65,7 +65,7 @@ proc control_gate {port} {
 
 # A control falls when its group is raised. The earliest dacgo edge through
 # that fall, less the latest fall at the port, is the strobe's lag; a negative
-# lag means dacgo can lead the control.
+# lag means dacgo can come ahead of the control.
 proc strobe_lag {corner} {
     set worst ""
     foreach port [get_ports {ctlp[*] ctln[*]}] {

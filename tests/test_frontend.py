@@ -184,7 +184,7 @@ def test_time_constant_that_follows_the_input_is_found():
     grid = VIN_CM + 0.02 * np.arange(-12, 13)
     tau = frontend.lag_time_constant(time, source, top, grid, 0.01)
     assert tau == approx(varying_tau(grid), rel=0.01)
-    # the top plate in place of the input reads a lead, not a lag
+    # the top plate in place of the input reads ahead of the input, not behind it
     assert np.all(frontend.lag_time_constant(time, top, source, grid, 0.01) < 0)
 
 

@@ -100,7 +100,7 @@ module sar_logic_tb;
         last_dacgo = dacgo;
     end
 
-    // dacgo may lag the controls, never lead them. At each of its edges the
+    // dacgo may lag the controls, never precede them. At each of its edges the
     // parity of the raised groups must already hold its new value.
     always @(dacgo) begin
         if (samp_d === 1'b0 && dacgo !== ^(ctlp ^ ctln)) begin

@@ -70,7 +70,7 @@ The comparator holds its tail at ground in reset, and the price is offset
 drift: 0.706 mV over 30 seeds and 0.565 mV over 300 seeds of the drawn cell
 (`make offset-300`), against 0.350 mV with the floating tail that the slice
 could not use (design note on the drawn comparator in the slice). The SAR
-logic's strobe dacgo is taken from the control nets, so it cannot lead them.
+logic's strobe dacgo is taken from the control nets, so it cannot come ahead of them.
 That costs 0.6 to 0.7 ns a bit at the slow corners, and at the flow's slow
 Liberty corner the controls and the strobe miss the 1.75 ns budget from rdy,
 while on transistors at ss_cold rdy to dacgo takes at most 1.42 ns (SAR

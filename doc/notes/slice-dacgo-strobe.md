@@ -2,7 +2,7 @@
 
 ## 1 Seen
 
-dacgo was a flip-flop of its own, toggled on every rdy edge, while each DAC control passed an a21oi loaded by about 60 fF of MSB driver gate. From the hd Liberty the strobe came 0.2 to 0.6 ns ahead of the controls, and clkgen starts the DAC wait on dacgo. At ff_hot the CDAC settling left at a clk rise reached 0.22 LSB (clean-clone CI run at commit 84983af), most of the 0.25 LSB target. No timing constraint can forbid the lead while the strobe is a bare flop output and the controls are loaded gates.
+dacgo was a flip-flop of its own, toggled on every rdy edge, while each DAC control passed an a21oi loaded by about 60 fF of MSB driver gate. From the hd Liberty the strobe came 0.2 to 0.6 ns ahead of the controls, and clkgen starts the DAC wait on dacgo. At ff_hot the CDAC settling left at a clk rise reached 0.22 LSB (clean-clone CI run at commit 84983af), most of the 0.25 LSB target. No timing constraint can forbid that while the strobe is a bare flop output and the controls are loaded gates.
 
 ## 2 Change
 
@@ -24,6 +24,6 @@ The strobe now follows the slowest path through the controls and three more gate
 |---|---|---|---|---|---|---|---|
 | ss_cold | 0.0091 | 60.7 | 65.9 | 65.3 | 0.011 | 0.100 | 0.031 |
 | ss_hot_low | 0.495 | 63.3 | 68.3 | 67.9 | | 0.018 | 0.006 |
-| ff_hot | 0.495 | 40.1 | 42.6 | | 0.054 | 0.011 | |
+| ff_hot | 0.495 | 40.1 | 42.6 | 42.6 | 0.054 | 0.011 | 0.009 |
 
-The figures before are from the clean-clone CI run at commit 84983af. Each bit takes 0.6 to 0.7 ns longer at the slow corners, which leaves about 2 ns of the 70 ns at ss, 125 C, 1.62 V. rdy to dacgo on transistors is at most 1.42 ns at ss_cold and 1.34 ns at ss_hot_low (slice figure rdy_dacgo_max_ns), inside the 1.75 ns budget. The DAC wait was not shortened, although the settling now has margin at every corner, because that would redraw clkgen.
+The figures before are from the clean-clone CI run at commit 84983af, and the ff_hot figures of the present form from `signoff run signoff/ocoslice.toml` at commit a25a42f. Each bit takes 0.6 to 0.7 ns longer at the slow corners, which leaves about 2 ns of the 70 ns at ss, 125 C, 1.62 V. rdy to dacgo on transistors is at most 1.42 ns at ss_cold and 1.34 ns at ss_hot_low (slice figure rdy_dacgo_max_ns), inside the 1.75 ns budget. The DAC wait was not shortened, although the settling now has margin at every corner, because that would redraw clkgen.
