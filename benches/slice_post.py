@@ -1,17 +1,11 @@
-#!/usr/bin/env python3
 # ==============================================================================
 # slice_post.py -- figures of one slice conversion
 # ==============================================================================
 
-import os
-import sys
-
 import numpy as np
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-
-from model.transfer import code_of_bits, full_scale, ideal_code  # noqa: E402
-from model.waveform import WaveformError, crossings, first_crossing, read_wrdata, value_at  # noqa: E402
+from model.transfer import code_of_bits, full_scale, ideal_code
+from model.waveform import WaveformError, crossings, first_crossing, value_at
 
 T_STOP = 113e-9
 T_SAMPLE = 15e-9
@@ -178,25 +172,11 @@ def measure(wave, vin, vdd, gain=1.0):
 
 
 # ------------------------------------------------------------------------------
-# Entry point
+# Output
 # ------------------------------------------------------------------------------
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        vin = float(os.environ["SIGNOFF_VIN"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        gain = sample_gain(read_wrdata(os.path.join(folder, "sample.dat"), SAMPLE_NAMES, T_SAMPLE), vdd)
-        wave = read_wrdata(os.path.join(folder, "slice.dat"), NAMES, T_STOP)
-        figures = measure(wave, vin, vdd, gain)
-    except (KeyError, ValueError) as error:
-        print(f"slice_post: {error}", file=sys.stderr)
-        return 1
+def print_figures(figures):
+    """Every figure as 'name = value', and a note where the outp margin is missing."""
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     if "outp_margin_ns" not in figures:
         print("note: the SR latch output did not change in any cycle, so no outp margin")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -8,7 +8,8 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from benches.slice_post import NAMES, SAMPLE_NAMES, T_SAMPLE, T_STOP, measure, sample_gain  # noqa: E402
+from benches.slice_post import (NAMES, SAMPLE_NAMES, T_SAMPLE, T_STOP, measure,  # noqa: E402
+                                 print_figures, sample_gain)
 from model import parameters, sar  # noqa: E402
 from model.spice import SpiceError, corner_parameter, run_deck  # noqa: E402
 from model.waveform import WaveformError, read_wrdata  # noqa: E402
@@ -50,10 +51,7 @@ def main():
 
     if "agreement_lsb" not in figures:
         print("note: a mismatch sample, so the model is not run beside it")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    if "outp_margin_ns" not in figures:
-        print("note: the SR latch output did not change in any cycle, so no outp margin")
+    print_figures(figures)
     return 0
 
 
