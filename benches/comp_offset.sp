@@ -1,6 +1,6 @@
-comp_offset -- comparator input offset at both common modes by binary search
+comp_offset -- comparator offset and memory at both common modes by binary search
 * ==============================================================================
-* comp_offset.sp -- comparator offset at both common modes
+* comp_offset.sp -- comparator offset and memory at both common modes
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -14,15 +14,29 @@ comp_offset -- comparator input offset at both common modes by binary search
 * vicm is the row's common mode
 .param vicm     = 0.65
 .param vcm      = 0.65
-.param vid      = 0
 .csparam cm_row  = {vicm}
 .csparam cm_low  = 0.3
 .csparam cm_high = 0.65
-* Clock: reset, then one evaluation. The inputs start settled from the
-* operating point, so a short reset is enough.
-.param t_rise   = 0.5n
+* Inputs of the two measured decisions, and the preset ahead of each, beyond
+* the search range so that it forces its decision whatever the offset
+.param vid_zero = 0
+.param vid_one  = 0
+.param vpreset  = 50m
+* Clock: four evaluations after a short reset, preset 0, measured, preset 1,
+* measured. The window holds a decision 30 uV from the threshold at ss_cold,
+* and the reset between them is about as long as the slice's.
+.param t_first  = 0.5n
+.param t_eval   = 5n
+.param t_gap    = 3n
 .param t_edge   = 100p
-.csparam t_stop = {t_rise + 3n}
+.param t_cycle  = {t_eval + t_gap}
+.csparam t_stop = {t_first + 3*t_cycle + t_eval}
+.csparam t_read = {t_first + t_eval - 50p}
+.csparam t_step = {t_cycle}
+* Input changes at the clk falls, while the comparator resets
+.param t_fall1  = {t_first + t_eval}
+.param t_fall2  = {t_fall1 + t_cycle}
+.param t_fall3  = {t_fall2 + t_cycle}
 * CDAC top plate, kit MIM side in um (about 1.4 pF)
 .param top_side = 26.5
 .csparam vhalf  = {vdd/2}
@@ -34,16 +48,23 @@ vsupply  vdd_src  0        {vdd}
 rsupply  vdd_src  vdd      1
 rground  vss      0        1
 
-* Inputs through the CDAC's source impedance
-vinp_src  inp_src  0       {vcm + vid/2}
-rinp      inp_src  inp     1k
+* Differential input: preset 0, measured, preset 1, measured
+vdiff    diff     0        pwl(0 {-vpreset}
++                              {t_fall1} {-vpreset} {t_fall1+t_edge} {vid_zero}
++                              {t_fall2} {vid_zero} {t_fall2+t_edge} {vpreset}
++                              {t_fall3} {vpreset}  {t_fall3+t_edge} {vid_one})
+
+* Inputs through 100 ohm to the top plates, so that they settle from the
+* preset to within a microvolt in the reset between decisions
+binp_src  inp_src  0       v = {vcm} + v(diff)/2
+rinp      inp_src  inp     100
 xtopp     inp      vss     sky130_fd_pr__cap_mim_m3_1  w={top_side}  l={top_side}
-vinn_src  inn_src  0       {vcm - vid/2}
-rinn      inn_src  inn     1k
+binn_src  inn_src  0       v = {vcm} - v(diff)/2
+rinn      inn_src  inn     100
 xtopn     inn      vss     sky130_fd_pr__cap_mim_m3_1  w={top_side}  l={top_side}
 
 * Clock: kit inverter standing in for the clock generator's buffer
-vclk_src  clk_src  0       pwl(0 {vdd} {t_rise} {vdd} {t_rise+t_edge} 0)
+vclk_src  clk_src  0       pulse({vdd} 0 {t_first} {t_edge} {t_edge} {t_eval} {t_cycle})
 rclk      clk_src  clk_in  100
 xclkbuf   clk_in   vss  vss  vdd  vdd  clk  sky130_fd_sc_hd__inv_4
 
@@ -60,23 +81,25 @@ cload_valid  valid  vss  10f
 * ------------------------------------------------------------------------------
 * Control
 * ------------------------------------------------------------------------------
-* Each step starts from the operating point with the inputs settled, resets,
-* and evaluates once. Ten halvings of +-30 mV leave a 0.06 mV bracket. A step
-* without a decision would steer the search blindly, so every such step is
-* counted and the count is a figure that must stay zero.
+* A SAR decision always follows another, so the threshold is searched twice,
+* once after a forced 0 and once after a forced 1, both in the same run of
+* each step. The offset is their mean and the memory half their difference
+* (positive when a 1 raises the next threshold). Ten halvings of +-30 mV
+* leave a 0.06 mV bracket. A step whose preset went the wrong way or whose
+* measured decision did not finish would steer the search blindly, so it is
+* counted, and the count is a figure that must stay zero.
 *
-* A step ends once valid has risen, because the latch holds the decision
-* from then on. Runs at the low common mode search that mode alone, and
-* runs at the high one search both, so that each seed gives its own drift.
+* Runs at the low common mode search that mode alone, and runs at the high
+* one search both, so that each seed gives its own drift.
 .control
 set num_threads=1
 save outp valid
 let undecided = 0
 let offsets = vector(2)
+let memories = vector(2)
 let cms = vector(2)
 let cms[0] = cm_low
 let cms[1] = cm_high
-let first = 0
 if cm_row lt (cm_low + cm_high)/2
   let modes = 1
 else
@@ -86,42 +109,74 @@ let index = 0
 repeat $&modes
   let cm = cms[index]
   alterparam vcm = $&cm
-  set lo = -30m
-  set hi = 30m
+  set lo_zero = -30m
+  set hi_zero = 30m
+  set lo_one = -30m
+  set hi_one = 30m
   repeat 10
-    let mid = ($lo + $hi)/2
-    alterparam vid = $&mid
+    let mid_zero = ($lo_zero + $hi_zero)/2
+    let mid_one = ($lo_one + $hi_one)/2
+    alterparam vid_zero = $&mid_zero
+    alterparam vid_one = $&mid_one
     reset
-    delete all
-    stop when v(valid) > $&vhalf
-    tran 5p $&t_stop
-    let last = length(time) - 1
-    let vout   = v(outp)[$&last]
-    let vvalid = v(valid)[$&last]
-    if vvalid lt vhalf
+    tran 20p $&t_stop
+
+    * outp and valid at the end of each window, preset 0 first
+    let read = t_read
+    let out = vector(4)
+    let decided = vector(4)
+    let window = 0
+    repeat 4
+      let near = abs(time - read)
+      let pick = near le vecmin(near)
+      let out[window] = mean(v(outp)*pick)/mean(pick)
+      let decided[window] = mean(v(valid)*pick)/mean(pick)
+      let read = read + t_step
+      let window = window + 1
+    end
+    if (out[0] gt vhalf) or (out[2] lt vhalf)
       let undecided = undecided + 1
     end
-    if vout gt vhalf
-      set hi = "$&mid"
+    if (decided[1] lt vhalf) or (decided[3] lt vhalf)
+      let undecided = undecided + 1
+    end
+
+    if out[1] gt vhalf
+      set hi_zero = "$&mid_zero"
     else
-      set lo = "$&mid"
+      set lo_zero = "$&mid_zero"
+    end
+    if out[3] gt vhalf
+      set hi_one = "$&mid_one"
+    else
+      set lo_one = "$&mid_one"
     end
   end
-  let offsets[index] = ($lo + $hi)/2*1e3
+  let after_zero = ($lo_zero + $hi_zero)/2
+  let after_one = ($lo_one + $hi_one)/2
+  let offsets[index] = (after_zero + after_one)/2*1e3
+  let memories[index] = (after_one - after_zero)/2*1e3
   let index = index + 1
 end
 
 let offset_low_mv = offsets[0]
+let memory_low_mv = memories[0]
 let offset_mv     = offset_low_mv
+let memory_mv     = memory_low_mv
 echo "offset_low_mv = $&offset_low_mv"
+echo "memory_low_mv = $&memory_low_mv"
 if modes gt 1
   let offset_high_mv = offsets[1]
+  let memory_high_mv = memories[1]
   let offset_mv      = offset_high_mv
+  let memory_mv      = memory_high_mv
   let drift_mv       = offset_high_mv - offset_low_mv
   echo "offset_high_mv = $&offset_high_mv"
+  echo "memory_high_mv = $&memory_high_mv"
   echo "drift_mv = $&drift_mv"
 end
 echo "offset_mv = $&offset_mv"
+echo "memory_mv = $&memory_mv"
 echo "undecided_steps = $&undecided"
 
 * batch mode would run the analysis a second time after this block

@@ -23,7 +23,7 @@ def ramp_codes(params):
     span = OVERRANGE * params.full_scale
     count = HITS_PER_CODE * 2 ** sar.BITS
     vin = np.linspace(-span / 2, span / 2, count)
-    return sar.convert(params, params.vin_cm + vin / 2, params.vin_cm - vin / 2)
+    return sar.convert_in_order(params, params.vin_cm + vin / 2, params.vin_cm - vin / 2)
 
 
 def main():
@@ -42,6 +42,8 @@ def main():
         "inl_max_lsb": float(np.max(np.abs(inl))),
         "offset_low_mv": params.offset_low * 1e3,
         "offset_high_mv": params.offset_high * 1e3,
+        "memory_low_mv": params.memory_low * 1e3,
+        "memory_high_mv": params.memory_high * 1e3,
         "instance_pass": linearity.instance_pass(dnl, inl),
     }
     with open(os.path.join(folder, "linearity.json"), "w") as handle:

@@ -39,8 +39,8 @@ def sine_codes(params, timing, frequency, rng, points=POINTS):
     decisions = parameters.decision_instants(timing)
     moved_p = np.array([side(1, times + delay) - side(1, times) for delay in decisions])
     moved_n = np.array([side(-1, times + delay) - side(-1, times) for delay in decisions])
-    return sar.convert(params, side(1, times), side(-1, times), slope(1, times), slope(-1, times),
-                       moved_p, moved_n, rng)
+    return sar.convert_in_order(params, side(1, times), side(-1, times), slope(1, times),
+                                slope(-1, times), moved_p, moved_n, rng)
 
 
 def main():
@@ -60,6 +60,8 @@ def main():
             "ktc_mv": params.ktc_sigma * 1e3,
             "comparator_noise_mv": params.noise_comparator * 1e3,
             "drift_mv": (params.offset_high - params.offset_low) * 1e3,
+            "memory_low_mv": params.memory_low * 1e3,
+            "memory_high_mv": params.memory_high * 1e3,
             "settle_left": params.settle_left,
             "resolvable_uv": params.resolvable * 1e6,
             "t_cycle_ns": parameters.bit_cycle(timing) * 1e9,

@@ -209,3 +209,28 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     if "outp_margin_ns" not in figures:
         print("note: the SR latch output did not change in any cycle, so no outp margin")
+
+
+# ------------------------------------------------------------------------------
+# Code width
+# ------------------------------------------------------------------------------
+def code_width(codes, code, step):
+    """Width of code (in the grid's unit) from the codes of an ascending input grid.
+
+    Each grid point stands for step of input, so the width is the number of
+    points that convert to code times step, within one step. The grid must
+    start below code and end above it, and every conversion must have given a
+    code.
+    """
+    values = [float(value) for value in codes]
+    if len(values) < 3:
+        raise ValueError(f"{len(values)} grid points, too few for a code width")
+    if step <= 0:
+        raise ValueError("the grid step must be positive")
+    bad = [value for value in values if value != int(value) or not 0 <= value <= 255]
+    if bad:
+        raise ValueError(f"the grid holds {bad[0]:g}, not a code")
+    if not (values[0] < code and values[-1] > code):
+        raise ValueError(f"the grid runs from code {values[0]:g} to {values[-1]:g} and does not "
+                         f"span code {code}")
+    return sum(value == code for value in values) * step

@@ -96,12 +96,18 @@ xlnc   outn  set   vss   vss   sky130_fd_pr__nfet_01v8      w=0.65  l=0.15  ad=0
 xlnd   outn  outp  vss   vss   sky130_fd_pr__nfet_01v8      w=0.65  l=0.15  ad=0.19   as=0.19   pd=1.88   ps=1.88
 
 * Latch clear. outp is held low while clk is high and rawp has not risen
-* (sb high), so each evaluation starts from outp = 0, outn = 1. A timeout
+* (set low), so each evaluation starts from outp = 0, outn = 1. A timeout
 * that trips neither latch input then stores 0, as one that trips both does.
-* A decision for outp lowers sb, which releases outp before set rises.
 * Strong enough to overcome outp's two-high PMOS stack at every corner.
+* The clear flips the latch as an evaluation starts after a decision of 1.
+* Its gate comes from an inverter on set, three stages from rawp: gated by
+* sb, the clear's middle node kicked rawp through sb and the first buffer,
+* and the next threshold moved by 0.08 mV at ff_hot (design note on the
+* comparator's memory of the previous decision).
 xclra  outp  clk   clr_s vss   sky130_fd_pr__nfet_01v8      w=1.8   l=0.15  nf=2  ad=0.261  as=0.522  pd=2.38   ps=4.76
-xclrb  clr_s sb    vss   vss   sky130_fd_pr__nfet_01v8      w=1.8   l=0.15  nf=2  ad=0.261  as=0.522  pd=2.38   ps=4.76
+xclrb  clr_s clrg  vss   vss   sky130_fd_pr__nfet_01v8      w=1.8   l=0.15  nf=2  ad=0.261  as=0.522  pd=2.38   ps=4.76
+xcgp   clrg  set   vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xcgn   clrg  set   vss   vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * ------------------------------------------------------------------------------
 * Valid detector

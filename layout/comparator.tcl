@@ -271,9 +271,18 @@ if {[catch {
     # clock row sits between the core and the pair, so that clkb reaches the
     # raw resets in the latch band and the tail switches over a few microns.
     # The cell is mirrored about x = 0 wherever the two sides of the
-    # comparator meet, with p-side nets on the left.
-    set rail_vdd   9.2     ;# metal2 supply rails, both sides
+    # comparator meet, with p-side nets on the left; the SR latch, which
+    # follows the buffers, sits on the left alone.
+    set rail_vdd   9.2     ;# metal2 supply rails, right side
     set rail_vss   9.8
+    set rail_vdd_l -14.25  ;# left side, past the SR latch
+    set rail_vss_l -14.85
+    set latch_inv  -6.7    ;# p-side band: clear gate inverter, then the
+    set latch_n    -8.0    ;# NOR half for outn and the one for outp, each
+    set latch_p   -10.7    ;# two columns 1.05 um apart
+    set track_outp 1.5     ;# metal3 tracks of the latch outputs
+    set track_outn -2.0
+    set y_rst     -2.95    ;# metal3 track of rst across the cell
     set band_vss  -2.6     ;# tap strips
     set band_vdd   3.1
     set valid_vdd -8.7
@@ -288,7 +297,6 @@ if {[catch {
     # the channel
     foreach side {-1 1} {
         set s [expr {$side < 0 ? "p" : "n"}]
-        set o [expr {$side < 0 ? "n" : "p"}]
 
         # Regeneration core. The contacts of the core and of the input pair
         # cover the middle 35% of each finger: full-length contact columns
@@ -298,16 +306,27 @@ if {[catch {
         mos xcn${s}a n 1.5 0.25 [expr {2.07 * $side}] -1.4 top 1 35
         mos xcn${s}b n 1.5 0.25 [expr {1.53 * $side}] -1.4 top 1 35
 
-        # raw reset, buffers and the NOR half of the SR latch
+        # raw reset and the latch input buffers
         mos xrr$s n 1    0.15 [expr {3.25 * $side}] -1.15 top
         mos xb${s}a p 0.5  0.15 [expr {4.4 * $side}]  0.9   bottom-
         mos xb${s}b n 1.15 0.15 [expr {4.4 * $side}]  -1.225 top-
         mos xb${s}c p 1    0.15 [expr {5.6 * $side}]  1.15  bottom-
         mos xb${s}d n 0.5  0.15 [expr {5.6 * $side}]  -0.9  top-
-        mos xl${o}a p 2    0.15 [expr {6.7 * $side}]  1.65  bottom-
-        mos xl${o}b p 2    0.15 [expr {7.75 * $side}] 1.65  bottom-
-        mos xl${o}c n 0.65 0.15 [expr {6.7 * $side}]  -0.975 top-
-        mos xl${o}d n 0.65 0.15 [expr {7.75 * $side}] -0.975 top-
+    }
+
+    # SR latch, all on the p side beyond its buffers, so that outp and outn,
+    # which flip at the start of an evaluation that follows a decision of 1,
+    # stay clear of the raw and d nodes. Only rst crosses the cell, and rst
+    # moves after a decision is made. Order from the buffers outwards: the
+    # clear gate inverter on set, the NOR half for outn (set, outp) and the
+    # NOR half for outp (rst, outn), each with the buffer-side input inside.
+    mos xcgp p 0.42 0.15 $latch_inv 0.86 bottom-
+    mos xcgn n 0.42 0.15 $latch_inv -0.86 top-
+    foreach {o x} [list n $latch_n p $latch_p] {
+        mos xl${o}a p 2    0.15 $x 1.65 bottom-
+        mos xl${o}b p 2    0.15 [expr {$x - 1.05}] 1.65 bottom-
+        mos xl${o}c n 0.65 0.15 $x -0.975 top-
+        mos xl${o}d n 0.65 0.15 [expr {$x - 1.05}] -0.975 top-
     }
 
     # ------------------------------------------------------------------------------
@@ -355,13 +374,12 @@ if {[catch {
     # ------------------------------------------------------------------------------
     # Latch clear
     # ------------------------------------------------------------------------------
-    # Between the latch band and the clock row, left of the core, between the
-    # clk pin and the sb node that gate it. The generator puts the first
-    # finger's gate contact at the bottom and the second one's at the top; a
-    # poly bar under the diffusion joins the two.
+    # Above the SR latch, xclra's drain on the outp track's branch. The
+    # generator puts the first finger's gate contact at the bottom and the
+    # second one's at the top; a poly bar under the diffusion joins the two.
     set clear_y 4.3
-    mos xclra n 0.9 0.15 -4.5 $clear_y bottom 2
-    mos xclrb n 0.9 0.15 -6.7 $clear_y bottom 2
+    mos xclra n 0.9 0.15 -10.85 $clear_y bottom 2
+    mos xclrb n 0.9 0.15 -13.05 $clear_y bottom 2
 
     # ------------------------------------------------------------------------------
     # Valid detector
@@ -386,26 +404,25 @@ if {[catch {
     # ------------------------------------------------------------------------------
     # Wells and taps
     # ------------------------------------------------------------------------------
-    draw nwell -8.6 0.1 8.6 3.5
+    draw nwell -12.4 0.1 8.6 3.5
     draw nwell -3.5 0.1 3.5 5.0
     draw nwell -3.4 7.8 9.4 10.9
     draw nwell -4.9 10.3 4.9 28.8
     draw nwell -5.6 -9.05 5.6 -4.6
 
-    tap_strip p -8.4 8.4 $band_vss -$rail_vss $rail_vss
-    tap_strip n -8.4 -3.6 $band_vdd -$rail_vdd -3.6
+    tap_strip p -12.2 8.4 $band_vss $rail_vss_l $rail_vss
+    tap_strip n -12.2 -3.6 $band_vdd $rail_vdd_l -3.6
     tap_strip n 3.6 8.4 $band_vdd 3.6 $rail_vdd
-    tap_strip n -5.4 5.4 $valid_vdd -$rail_vdd $rail_vdd
-    tap_strip p -3.4 9.2 $clock_vss -$rail_vss $rail_vss
-    tap_strip n -3.2 9.2 $clock_vdd -$rail_vdd $rail_vdd
-    tap_strip n -4.7 4.7 $pair_vdd -$rail_vdd $rail_vdd
+    tap_strip n -5.4 5.4 $valid_vdd $rail_vdd_l $rail_vdd
+    tap_strip p -3.4 9.2 $clock_vss $rail_vss_l $rail_vss
+    tap_strip n -3.2 9.2 $clock_vdd $rail_vdd_l $rail_vdd
+    tap_strip n -4.7 4.7 $pair_vdd $rail_vdd_l $rail_vdd
 
     # ------------------------------------------------------------------------------
     # Latch band wiring
     # ------------------------------------------------------------------------------
     foreach side {-1 1} {
         set s [expr {$side < 0 ? "p" : "n"}]
-        set o [expr {$side < 0 ? "n" : "p"}]
         set inner [expr {$side < 0 ? 1 : 0}]
         set outer [expr {1 - $inner}]
 
@@ -450,35 +467,70 @@ if {[catch {
         hwire metal2 $x_tab [expr {2.44 * $side}] 0.15 0.2
         set x_tab [poly_inverter xb${s}c xb${s}d [expr {-$side}] 0 $band_vdd $band_vss]
         hwire metal1 [column xb${s}a $outer] $x_tab 0 0.23
-
-        # NOR half: the set (or reset) finger next to the buffers, the other
-        # output's finger outside it
-        set x_tab [poly_gate xl${o}a xl${o}c [expr {-$side}] 0]
-        hwire metal1 [column xb${s}c $outer] $x_tab 0 0.23
-        to_rail xl${o}a $inner $band_vdd
-        to_rail xl${o}c $inner $band_vss
-        to_rail xl${o}d $outer $band_vss
-        via12 [column xl${o}a $outer] 1.0 v
-        via12 [column xl${o}b $inner] 1.0 v
-        hwire metal2 [column xl${o}a $outer] [column xl${o}b $inner] 1.0 0.2
-        set x_out [column xl${o}b $outer]
-        channel_via xl${o}c $outer v
-        channel_via xl${o}d $inner v
-        hwire metal2 [column xl${o}c $outer] $x_out -0.81 0.28
-        channel_via xl${o}b $outer
-        set y_out [expr {$side < 0 ? -2.0 : 1.5}]
-        set y_in  [expr {$side < 0 ? 1.5 : -2.0}]
-        vwire metal2 $x_out [expr {min($y_out, -0.81)}] [expr {max($y_out, 0.81)}] 0.2
-        via23 $x_out $y_out
-        set x_tab [poly_gate xl${o}b xl${o}d $side 0]
-        hwire metal1 $x_tab [expr {8.58 * $side}] 0 0.23
-        via12 [expr {8.45 * $side}] 0
-        vwire metal2 [expr {8.45 * $side}] 0 $y_in 0.2
-        via23 [expr {8.45 * $side}] $y_in
     }
 
-    # cross coupling and the latch outputs in metal3, outp over the P row and
-    # outn over the N row, far apart because they swing in opposite directions
+    # ------------------------------------------------------------------------------
+    # SR latch wiring
+    # ------------------------------------------------------------------------------
+    # clear gate inverter, set arriving in metal1 from its buffer
+    set x_set [poly_inverter xcgp xcgn 1 0 $band_vdd $band_vss]
+    hwire metal1 [column xbpc 0] $x_set 0 0.23
+
+    # NOR halves: the buffer-side input on the inner finger, which also takes
+    # the supply end of the P stack, the other latch output on the outer one
+    foreach o {n p} {
+        set x_tab [poly_gate xl${o}a xl${o}c 1 0]
+        set half_tab($o) $x_tab
+        to_rail xl${o}a 1 $band_vdd
+        to_rail xl${o}c 1 $band_vss
+        to_rail xl${o}d 0 $band_vss
+        via12 [column xl${o}a 0] 1.0 v
+        via12 [column xl${o}b 1] 1.0 v
+        hwire metal2 [column xl${o}a 0] [column xl${o}b 1] 1.0 0.2
+        set half_out($o) [column xl${o}b 0]
+        channel_via xl${o}c 0 v
+        channel_via xl${o}d 1 v
+        hwire metal2 [column xl${o}c 0] $half_out($o) -0.81 0.28
+        channel_via xl${o}b 0
+        set x_tab [poly_gate xl${o}b xl${o}d -1 0]
+        set half_in($o) [expr {$x_tab - 0.245}]
+        hwire metal1 $x_tab [expr {$half_in($o) - 0.13}] 0 0.23
+        via12 $half_in($o) 0
+    }
+
+    # set on to the outn half in metal2, over the inverter's output strap
+    via12 $x_set 0
+    via12 $half_tab(n) 0
+    hwire metal2 $x_set $half_tab(n) 0 0.2
+
+    # outp: its half's output up to the metal3 track, along it to the outn
+    # half's outer input
+    vwire metal2 $half_out(p) -0.81 $track_outp 0.2
+    via23 $half_out(p) $track_outp
+    vwire metal2 $half_in(n) 0 $track_outp 0.2
+    via23 $half_in(n) $track_outp
+    hwire metal3 $half_out(p) $half_in(n) $track_outp 0.3
+
+    # outn: its half's output down to the metal3 track, along it to the outp
+    # half's outer input
+    vwire metal2 $half_out(n) $track_outn 0.81 0.2
+    via23 $half_out(n) $track_outn
+    vwire metal2 $half_in(p) $track_outn 0 0.2
+    via23 $half_in(p) $track_outn
+    hwire metal3 $half_in(p) $half_out(n) $track_outn 0.3
+
+    # rst from its buffer on the n side, along a metal3 track under the band
+    # to the outp half's inner input
+    set x_rst [column xbnc 1]
+    via12 $x_rst -0.4 v
+    vwire metal2 $x_rst $y_rst -0.4 0.2
+    via23 $x_rst $y_rst
+    hwire metal3 $half_tab(p) $x_rst $y_rst 0.3
+    via23 $half_tab(p) $y_rst
+    via12 $half_tab(p) 0
+    vwire metal2 $half_tab(p) $y_rst 0 0.2
+
+    # cross coupling of the core in metal3
     via23 -1.16 0.33
     via12 1.8 0.33
     via23 1.8 0.33
@@ -487,11 +539,9 @@ if {[catch {
     via23 -1.8 -0.375
     via23 1.16 -0.375
     hwire metal3 -1.8 1.16 -0.375 0.3
-    hwire metal3 -8.45 7.97 1.5 0.3
-    hwire metal3 -7.97 8.45 -2.0 0.3
 
     # clkb for the raw resets, down from the clock row and across the core in
-    # metal4, clear of the metal3 raw and outn tracks
+    # metal4, clear of the metal3 raw tracks
     hwire metal4 -3.8 3.8 -1.25 0.3
     vwire metal4 0 -1.25 7.75 0.3
 
@@ -614,10 +664,10 @@ if {[catch {
     via12 [column xtailsa 1] 9.9
     hwire metal2 [column xtailw 1] [column xtailsa 1] 9.9 0.28
 
-    # latch clear: outp from its metal3 line, clr_s in metal2 along the foot
-    # of the diffusions, xclrb's sources up to the clock row's ground, clk
-    # down from its pin to the top contacts of xclra and sb up from the first
-    # latch buffer to the bottom contact of xclrb
+    # latch clear: outp up from its metal3 track, clr_s in metal2 along the
+    # foot of the diffusions, xclrb's sources up to the clock row's ground,
+    # clk from its pin to the top contacts of xclra, and clrg up from the
+    # inverter's output strap to the bottom contact of xclrb
     set y_clear [expr {$clear_y - 0.3}]
     set y_outp  [expr {$clear_y + 0.15}]
     foreach name {xclra xclrb} {
@@ -630,7 +680,7 @@ if {[catch {
         hwire metal1 [expr {[column $name 0] + 0.2}] [expr {[column $name 2] - 0.2}] \
             [expr {[top $name] + 0.275}] 0.23
     }
-    vwire metal3 [column xclra 1] 1.5 $y_outp 0.3
+    vwire metal3 [column xclra 1] $track_outp $y_outp 0.3
     via23 [column xclra 1] $y_outp
     via12 [column xclra 1] $y_outp v
     foreach name {xclra xclra xclrb} k {0 2 1} {
@@ -648,12 +698,12 @@ if {[catch {
     hwire metal2 -3.45 [column xclra 1] $y_pad 0.2
     vwire metal2 -3.45 $y_pad 8.0 0.2
 
-    set x_sb [column xbpa 0]
+    set x_clrg [column xcgp 0]
     set x_gate [expr {[column xclrb 0] + [param xclrb pitch] / 2.0}]
     set y_pad [expr {[bottom xclrb] - 0.305}]
-    via12 $x_sb 0.4 v
-    vwire metal2 $x_sb 0.4 $y_pad 0.2
-    hwire metal2 $x_gate $x_sb $y_pad 0.2
+    via12 $x_clrg 0.5 v
+    vwire metal2 $x_clrg 0.5 $y_pad 0.2
+    hwire metal2 $x_gate $x_clrg $y_pad 0.2
     via12 $x_gate $y_pad
 
     # ------------------------------------------------------------------------------
@@ -724,11 +774,11 @@ if {[catch {
     # ------------------------------------------------------------------------------
     # Supply rails
     # ------------------------------------------------------------------------------
-    foreach x [list -$rail_vdd $rail_vdd] {
+    foreach x [list $rail_vdd_l $rail_vdd] {
         vwire metal2 $x $valid_vdd $pair_vdd 0.4
         foreach y [list $valid_vdd $band_vdd $clock_vdd $pair_vdd] { via12 $x $y }
     }
-    foreach x [list -$rail_vss $rail_vss] {
+    foreach x [list $rail_vss_l $rail_vss] {
         vwire metal2 $x $band_vss $clock_vss 0.4
         foreach y [list $band_vss $clock_vss] { via12 $x $y }
     }
@@ -739,10 +789,10 @@ if {[catch {
     pin inp   metal2 -2.95 19.13 -2.6 19.41 1
     pin inn   metal2 -2.95 19.58 -2.6 19.86 2
     pin clk   metal2 -3.6 7.86 -3.3 8.14 3
-    pin outp  metal3 -0.2 1.35 0.2 1.65 4
-    pin outn  metal3 -0.2 -2.15 0.2 -1.85 5
+    pin outp  metal3 -11.6 [expr {$track_outp - 0.15}] -11.2 [expr {$track_outp + 0.15}] 4
+    pin outn  metal3 -9.9 [expr {$track_outn - 0.15}] -9.5 [expr {$track_outn + 0.15}] 5
     pin valid metal2 -0.2 -7.14 0.2 -6.86 6
-    pin vdd   metal2 -9.4 10.0 -9.0 10.4 7
+    pin vdd   metal2 [expr {$rail_vdd_l - 0.2}] 10.0 [expr {$rail_vdd_l + 0.2}] 10.4 7
     pin vss   metal2 9.6 1.0 10.0 1.4 8
     pin rawp  metal2 -2.54 -0.1 -2.34 0.1
     pin rawn  metal2 2.34 -0.1 2.54 0.1

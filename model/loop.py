@@ -150,11 +150,17 @@ def threshold(runs, level=SPLIT_LINEAR, reach=PAIR_REACH, spacing=PAIR_SPACING,
 
 
 def threshold_runs(figures, folder, name, common_modes):
-    """Runs of a threshold deck as (vid, time, split), one list for each common mode."""
+    """Runs of a threshold deck as (vid, time, split), grouped by common mode and preset.
+
+    The result maps (index of the common mode, previous decision 0 or 1) to
+    that group's runs. The forced decision ahead of each run must have gone
+    the way it was forced.
+    """
     count = run_count(figures)
-    fields = [f"run{run}_{field}" for run in range(1, count + 1) for field in ("cm", "vid", "end")]
+    fields = [f"run{run}_{field}" for run in range(1, count + 1)
+              for field in ("cm", "after", "preset_split", "vid", "end")]
     require(figures, fields, name)
-    groups = [[] for _ in common_modes]
+    groups = {(index, after): [] for index in range(len(common_modes)) for after in (0, 1)}
     for run in range(1, count + 1):
         common_mode = figures[f"run{run}_cm"]
         distance = [abs(common_mode - wanted) for wanted in common_modes]
@@ -163,16 +169,25 @@ def threshold_runs(figures, folder, name, common_modes):
         if distance[index] > 1e-5 * max(1.0, abs(common_mode)):
             raise SpiceError(f"{name} run {run} was made at {common_mode} V, "
                              "not at a mode asked for")
+        after = figures[f"run{run}_after"]
+        if after not in (0.0, 1.0):
+            raise SpiceError(f"{name} run {run} follows a decision of {after:g}, not 0 or 1")
+        after = int(after)
+        if (figures[f"run{run}_preset_split"] > 0) != bool(after):
+            raise SpiceError(f"{name} run {run}: the preset decision did not go to {after}")
         path = os.path.join(folder, f"{name}_{run}.txt")
         split = table(path, ["vd"], figures[f"run{run}_end"])
-        groups[index].append((figures[f"run{run}_vid"], split["time"], split["vd"]))
+        groups[(index, after)].append((figures[f"run{run}_vid"], split["time"], split["vd"]))
     return groups
 
 
 def offsets(folder, common_modes=(CM_LOW, CM_HIGH)):
-    """Comparator offset (V) at a low and a high common mode, from one deck.
+    """Comparator offset and memory (V) at a low and a high common mode, from one deck.
 
-    The offset is the input difference (inp - inn) at which outp turns high.
+    The threshold is the input difference (inp - inn) at which outp turns
+    high, found after a forced 0 and after a forced 1. The offset is their
+    mean, and the memory half their difference, positive when a decision of 1
+    raises the next threshold.
     """
     if len(common_modes) != 2 or not common_modes[0] < common_modes[1]:
         raise ValueError("two common modes are needed, the lower one first")
@@ -184,11 +199,16 @@ def offsets(folder, common_modes=(CM_LOW, CM_HIGH)):
     groups = threshold_runs(figures, folder, name, common_modes)
 
     result = {"cm_low": low, "cm_high": high}
-    for key, common_mode, runs in zip(("offset_low", "offset_high"), common_modes, groups):
-        try:
-            result[key] = threshold(runs)
-        except ValueError as error:
-            raise SpiceError(f"{name} at {common_mode} V: {error}") from error
+    for index, (mode, common_mode) in enumerate(zip(("low", "high"), common_modes)):
+        found = {}
+        for after in (0, 1):
+            try:
+                found[after] = threshold(groups[(index, after)])
+            except ValueError as error:
+                raise SpiceError(f"{name} at {common_mode} V after {after}: {error}") from error
+        result[f"offset_{mode}"] = 0.5 * (found[0] + found[1])
+        result[f"memory_{mode}"] = 0.5 * (found[1] - found[0])
+        result[f"after_zero_{mode}"] = found[0]
     return result
 
 
@@ -209,9 +229,10 @@ def regeneration(t_large, t_small, v_large, v_small):
 def decision(folder, offset=None, v_lsb=V_LSB, v_small=V_SMALL):
     """Decision time against input at the d0 common mode, and the input noise at both.
 
-    offset is what offsets() returns, whose two common modes are used; without
-    it, the offsets are measured at 0.36 and 0.64 V first. Each input is set
-    about the comparator's own threshold, on both sides. t_lsb is the slower
+    offset is what offsets() returns, whose two common modes and thresholds
+    after a 0 are used; without it, they are measured at 0.36 and 0.64 V
+    first. Each decision follows a 0, with its input set about the
+    comparator's own threshold after a 0, on both sides. t_lsb is the slower
     side at v_lsb, and tau_regen the slope of the mean of both sides against
     ln(v), which takes out a small error of the threshold.
     """
@@ -219,7 +240,8 @@ def decision(folder, offset=None, v_lsb=V_LSB, v_small=V_SMALL):
         offset = offsets(folder)
     name = "comp_regeneration"
     write_settings(folder, name, {"cm_low": offset["cm_low"], "cm_high": offset["cm_high"],
-                                  "th_low": offset["offset_low"], "th_high": offset["offset_high"],
+                                  "th_low": offset["after_zero_low"],
+                                  "th_high": offset["after_zero_high"],
                                   "v_lsb": v_lsb, "v_small": v_small})
     cases = ["lsb_pos", "lsb_neg", "small_pos", "small_neg"]
     expect = [f"t_{case}" for case in cases] + [f"split_{case}" for case in cases]
@@ -414,6 +436,8 @@ PARTS = ["offsets", "decision", "cycle"]
 PRINTED = {
     "cm_low": ("cm_low_v", 1), "cm_high": ("cm_high_v", 1),
     "offset_low": ("offset_low_mv", 1e3), "offset_high": ("offset_high_mv", 1e3),
+    "memory_low": ("memory_low_mv", 1e3), "memory_high": ("memory_high_mv", 1e3),
+    "after_zero_low": ("after_zero_low_mv", 1e3), "after_zero_high": ("after_zero_high_mv", 1e3),
     "t_lsb": ("t_lsb_ns", 1e9), "tau_regen": ("tau_regen_ps", 1e12),
     "t_small": ("t_small_ns", 1e9),
     "noise_low": ("noise_low_mv", 1e3), "noise_high": ("noise_high_mv", 1e3),

@@ -65,6 +65,7 @@ def front_end_runs(folder, units=None, held=None):
         units_p=units_p, units_n=units_n, dummy_p=dummy_p, dummy_n=dummy_n,
         held_vin=np.asarray(held["vin"]), held_diff=np.asarray(held["held"]),
         offset_low=offsets["offset_low"], offset_high=offsets["offset_high"],
+        memory_low=offsets["memory_low"], memory_high=offsets["memory_high"],
         cm_low=cm_low, cm_high=cm_high)
     return params, held
 
@@ -100,7 +101,9 @@ def full(folder, code=4):
     """
     params, held = front_end_runs(folder)
     offsets = {"cm_low": params.cm_low, "cm_high": params.cm_high,
-               "offset_low": params.offset_low, "offset_high": params.offset_high}
+               "offset_low": params.offset_low, "offset_high": params.offset_high,
+               "after_zero_low": params.offset_low - params.memory_low,
+               "after_zero_high": params.offset_high - params.memory_high}
     decision = loop.decision(os.path.join(folder, "decision"), offset=offsets)
     cycle = loop.cycle(os.path.join(folder, "cycle"), code=code)
     feed = frontend.feedthrough(os.path.join(folder, "feedthrough"))

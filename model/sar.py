@@ -2,6 +2,7 @@
 # sar.py -- conversion model of the slice
 # ==============================================================================
 
+import copy
 import math
 from dataclasses import dataclass, field
 
@@ -40,6 +41,8 @@ class Slice:
     held_diff: np.ndarray
     offset_low: float = 0.0
     offset_high: float = 0.0
+    memory_low: float = 0.0
+    memory_high: float = 0.0
     cm_low: float = 0.36
     cm_high: float = 0.64
     noise_comparator: float = 0.0
@@ -122,21 +125,37 @@ def tracked(params, vinp, vinn, slope_p, slope_n):
 # ------------------------------------------------------------------------------
 # Conversion
 # ------------------------------------------------------------------------------
-def offset(params, common_mode):
-    """Comparator offset at a common mode, linear between the two measured ones."""
+def between(params, common_mode, low, high):
+    """A comparator figure at a common mode, linear between the two measured ones."""
     share = (common_mode - params.cm_low) / (params.cm_high - params.cm_low)
-    return params.offset_low + share * (params.offset_high - params.offset_low)
+    return low + share * (high - low)
+
+
+def offset(params, common_mode):
+    """Comparator offset at a common mode."""
+    return between(params, common_mode, params.offset_low, params.offset_high)
+
+
+def threshold(params, common_mode, previous):
+    """Comparator threshold at a common mode after a decision previous (0 or 1).
+
+    The memory is half the move of the threshold between a decision that
+    follows a 0 and one that follows a 1.
+    """
+    memory = between(params, common_mode, params.memory_low, params.memory_high)
+    return offset(params, common_mode) + memory * (2 * np.asarray(previous) - 1)
 
 
 def convert(params, vinp, vinn, slope_p=0.0, slope_n=0.0, moved_p=None, moved_n=None,
-            rng=None):
+            rng=None, previous=0):
     """Codes for arrays of sampled inputs.
 
     vinp and vinn are each side's input at the sampling instant and slope_p,
     slope_n their time derivatives there. moved_p and moved_n (one row a
     decision, d7 first) are each input's change since the sampling instant at
     that decision; the held plates follow it by the feedthrough. With rng, the
-    kT/C and comparator noise are drawn from it.
+    kT/C and comparator noise are drawn from it. previous is the decision
+    ahead of d7, the last bit of the conversion before, for each input.
     """
     vinp = np.atleast_1d(np.asarray(vinp, dtype=float))
     vinn = np.atleast_1d(np.asarray(vinn, dtype=float))
@@ -156,17 +175,19 @@ def convert(params, vinp, vinn, slope_p=0.0, slope_n=0.0, moved_p=None, moved_n=
 
     code = np.zeros(count, dtype=int)
     unsettled = np.zeros(count)
+    last = np.broadcast_to(np.asarray(previous, dtype=int), (count,))
     for index, bit in enumerate(range(BITS - 1, -1, -1)):
         residue = top_p - top_n + unsettled
         if moved_p is not None:
             residue = residue + params.feedthrough_p * moved_p[index] - params.feedthrough_n * moved_n[index]
-        residue = residue - offset(params, 0.5 * (top_p + top_n))
+        residue = residue - threshold(params, 0.5 * (top_p + top_n), last)
         if rng is not None and params.noise_comparator > 0:
             residue = residue + rng.normal(0.0, params.noise_comparator, count)
 
         # an input under the resolvable one times out, and the NOR latch stores 0
         decided = (residue > 0) & (np.abs(residue) >= params.resolvable)
         code |= decided.astype(int) << bit
+        last = decided.astype(int)
         if bit == 0:
             break
 
@@ -178,6 +199,22 @@ def convert(params, vinp, vinn, slope_p=0.0, slope_n=0.0, moved_p=None, moved_n=
         # the plate that moved is still short of its step at the next clk rise
         unsettled = params.settle_left * np.where(raise_n, step_n[group], -step_p[group])
     return code
+
+
+def convert_in_order(params, vinp, vinn, slope_p=0.0, slope_n=0.0, moved_p=None, moved_n=None,
+                     rng=None):
+    """Codes of samples converted one after another, each first decision
+    following the last bit of the sample before.
+
+    The samples are converted twice with the same noise, the second time with
+    the last bits of the first pass, so a last bit that the memory itself
+    changes is taken from the first pass.
+    """
+    again = copy.deepcopy(rng)
+    codes = convert(params, vinp, vinn, slope_p, slope_n, moved_p, moved_n, rng)
+    previous = np.roll(codes & 1, 1)
+    previous[0] = 0
+    return convert(params, vinp, vinn, slope_p, slope_n, moved_p, moved_n, again, previous)
 
 
 def ideal_units(c_dac):

@@ -80,7 +80,7 @@ def ramp(params):
     """DNL and INL of a slow ramp through the model without noise."""
     span = OVERRANGE * params.full_scale
     vin = np.linspace(-span / 2, span / 2, RAMP_HITS * 2 ** sar.BITS)
-    codes = sar.convert(params, params.vin_cm + vin / 2, params.vin_cm - vin / 2)
+    codes = sar.convert_in_order(params, params.vin_cm + vin / 2, params.vin_cm - vin / 2)
     return linearity.dnl_inl(linearity.ramp_histogram(codes))
 
 
@@ -107,7 +107,7 @@ def table(rows):
 # ------------------------------------------------------------------------------
 def plot_transfer(params, points, path):
     vin = np.linspace(-0.55, 0.55, 4001)
-    codes = sar.convert(params, params.vin_cm + vin / 2, params.vin_cm - vin / 2)
+    codes = sar.convert_in_order(params, params.vin_cm + vin / 2, params.vin_cm - vin / 2)
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     axes.plot(vin, codes, lw=1, label="model, tt")
     axes.plot([p[0] for p in points], [p[1] for p in points], "o", ms=4, label="slice on transistors, tt")

@@ -120,7 +120,8 @@ def regeneration_figures(t_lsb=(1.86e-9, 1.88e-9), t_small=(2.10e-9, 2.13e-9),
     return figures
 
 
-OFFSET = {"cm_low": 0.36, "cm_high": 0.64, "offset_low": -0.6e-3, "offset_high": -0.7e-3}
+OFFSET = {"cm_low": 0.36, "cm_high": 0.64, "offset_low": -0.6e-3, "offset_high": -0.7e-3,
+          "after_zero_low": -0.65e-3, "after_zero_high": -0.75e-3}
 
 
 @pytest.mark.parametrize("t_lsb", [(1.86e-9, 1.88e-9), (1.88e-9, 1.86e-9)])
@@ -131,7 +132,7 @@ def test_decision_takes_the_slower_side_and_the_mean_slope(tmp_path, monkeypatch
     assert result["t_lsb"] == 1.88e-9
     assert result["tau_regen"] == pytest.approx((2.115e-9 - 1.87e-9) / math.log(82), rel=1e-9)
     settings = (tmp_path / "comp_regeneration.param").read_text()
-    assert ".param th_high = -0.0007" in settings
+    assert ".param th_high = -0.00075" in settings
 
 
 def test_decision_the_wrong_way_is_refused(tmp_path, monkeypatch):
@@ -144,24 +145,27 @@ def test_decision_the_wrong_way_is_refused(tmp_path, monkeypatch):
 # ------------------------------------------------------------------------------
 # Threshold deck output
 # ------------------------------------------------------------------------------
-def threshold_deck(folder, thresholds, common_modes=(0.36, 0.64)):
-    """Tables and figures as the threshold deck writes them."""
+def threshold_deck(folder, thresholds, common_modes=(0.36, 0.64), memories=(0.0, 0.0)):
+    """Tables and figures as the threshold deck writes them, after a 0 and after a 1."""
     figures, run = {}, 0
-    for common_mode, value in zip(common_modes, thresholds):
-        for vid in (value - 0.4e-3, value + 0.6e-3, value + 0.01e-3, value - 0.29e-3):
-            run += 1
-            _, time, split = split_run(vid, value)
-            write_table(os.path.join(folder, f"comp_threshold_{run}.txt"),
-                        {"time": time, "vd": split}, ["vd"])
-            figures.update({f"run{run}_cm": common_mode, f"run{run}_vid": vid,
-                            f"run{run}_end": float(time[-1])})
+    for common_mode, value, memory in zip(common_modes, thresholds, memories):
+        for after in (0, 1):
+            shifted = value + memory * (2 * after - 1)
+            for vid in (shifted - 0.4e-3, shifted + 0.6e-3, shifted + 0.01e-3, shifted - 0.29e-3):
+                run += 1
+                _, time, split = split_run(vid, shifted)
+                write_table(os.path.join(folder, f"comp_threshold_{run}.txt"),
+                            {"time": time, "vd": split}, ["vd"])
+                figures.update({f"run{run}_cm": common_mode, f"run{run}_after": float(after),
+                                f"run{run}_preset_split": 1.6 * (2 * after - 1),
+                                f"run{run}_vid": vid, f"run{run}_end": float(time[-1])})
     figures["runs"] = float(run)
     return figures
 
 
-def fake_threshold_deck(thresholds, spoil=None):
+def fake_threshold_deck(thresholds, spoil=None, memories=(0.0, 0.0)):
     def run_deck(body, folder, name, expect, includes=()):
-        figures = threshold_deck(folder, thresholds)
+        figures = threshold_deck(folder, thresholds, memories=memories)
         if spoil:
             spoil(folder, figures)
         return figures
@@ -173,8 +177,22 @@ def test_offsets_from_deck_output(tmp_path, monkeypatch):
     result = loop.offsets(str(tmp_path))
     assert result["offset_low"] == pytest.approx(1.5e-3, abs=2e-6)
     assert result["offset_high"] == pytest.approx(-0.8e-3, abs=2e-6)
+    assert result["memory_low"] == pytest.approx(0.0, abs=2e-6)
+    assert result["after_zero_high"] == pytest.approx(-0.8e-3, abs=2e-6)
     assert (tmp_path / "comp_threshold.param").read_text().split("\n")[:2] == [
         ".param cm_a = 0.36", ".param cm_b = 0.64"]
+
+
+@pytest.mark.parametrize("memories", [(1.2e-3, 0.8e-3), (-0.3e-3, 0.5e-3)])
+def test_memory_is_half_the_move_after_a_one(tmp_path, monkeypatch, memories):
+    monkeypatch.setattr(loop.spice, "run_deck",
+                        fake_threshold_deck((1.5e-3, -0.8e-3), memories=memories))
+    result = loop.offsets(str(tmp_path))
+    assert result["memory_low"] == pytest.approx(memories[0], abs=2e-6)
+    assert result["memory_high"] == pytest.approx(memories[1], abs=2e-6)
+    assert result["offset_low"] == pytest.approx(1.5e-3, abs=2e-6)
+    assert result["offset_high"] == pytest.approx(-0.8e-3, abs=2e-6)
+    assert result["after_zero_low"] == pytest.approx(1.5e-3 - memories[0], abs=2e-6)
 
 
 def truncate(folder, figures):
@@ -199,7 +217,21 @@ def stray_mode(folder, figures):
 
 
 def count_too_many(folder, figures):
-    figures["runs"] = 9.0
+    figures["runs"] = 17.0
+
+
+def preset_the_wrong_way(folder, figures):
+    figures["run6_preset_split"] = -1.6
+
+
+def preset_of_no_decision(folder, figures):
+    figures["run3_after"] = 0.5
+
+
+def runs_of_one_preset_missing(folder, figures):
+    for run in range(5, 9):
+        figures[f"run{run}_after"] = 0.0
+        figures[f"run{run}_preset_split"] = -1.6
 
 
 def count_not_whole(folder, figures):
@@ -207,7 +239,8 @@ def count_not_whole(folder, figures):
 
 
 @pytest.mark.parametrize("spoil", [truncate, garble, drop_field, stray_mode, count_too_many,
-                                   count_not_whole])
+                                   count_not_whole, preset_the_wrong_way, preset_of_no_decision,
+                                   runs_of_one_preset_missing])
 def test_spoilt_threshold_output_is_refused(tmp_path, monkeypatch, spoil):
     monkeypatch.setattr(loop.spice, "run_deck", fake_threshold_deck((1.5e-3, -0.8e-3), spoil))
     with pytest.raises(SpiceError):

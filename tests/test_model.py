@@ -58,6 +58,36 @@ def test_offset_moves_the_mid_scale_transition():
     assert list(codes) == [127, 128]
 
 
+@pytest.mark.parametrize("previous, expected", [(0, 128), (1, 127)])
+def test_memory_moves_the_threshold_after_a_one(previous, expected):
+    params = ideal_slice()
+    params.memory_low = params.memory_high = 1e-3
+    vin = 0.5e-3
+    code = sar.convert(params, [0.9 + vin / 2], [0.9 - vin / 2], previous=previous)[0]
+    assert code == expected
+
+
+def test_each_decision_follows_the_one_before():
+    params = ideal_slice()
+    params.memory_low = params.memory_high = 0.3 * params.lsb
+    lsb = params.lsb
+    # code 133 (1000 0101) is entered at d0 after a 0 and left at d1 after a 1
+    vin = np.array([4.8, 5.1, 5.9, 6.2]) * lsb
+    codes = sar.convert(params, 0.9 + vin / 2, 0.9 - vin / 2)
+    assert list(codes) == [133, 133, 133, 133]
+    vin = np.array([4.6, 6.4]) * lsb
+    assert list(sar.convert(params, 0.9 + vin / 2, 0.9 - vin / 2)) == [132, 134]
+
+
+def test_samples_in_order_take_the_last_bit_before():
+    params = ideal_slice()
+    params.memory_low = params.memory_high = 0.4 * params.lsb
+    # code 129 ends in a 1, which lifts the next mid-scale threshold above -0.2 LSB
+    vin = np.array([1.5, -0.2]) * params.lsb
+    assert list(sar.convert(params, 0.9 + vin / 2, 0.9 - vin / 2)) == [129, 128]
+    assert list(sar.convert_in_order(params, 0.9 + vin / 2, 0.9 - vin / 2)) == [129, 127]
+
+
 def test_input_under_the_resolvable_one_stores_zero():
     params = ideal_slice()
     params.resolvable = 1e-3

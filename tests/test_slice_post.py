@@ -6,8 +6,8 @@ import pytest
 
 import numpy as np
 
-from benches.slice_post import (NAMES, SETTLE_STEP, T_STOP, measure, sample_gain, settle_time,
-                                 settling_left)
+from benches.slice_post import (NAMES, SETTLE_STEP, T_STOP, code_width, measure, sample_gain,
+                                 settle_time, settling_left)
 from model.transfer import ideal_code
 from model.waveform import WaveformError, read_wrdata
 from tests.synthetic import DACGO_DELAY, VDD, conversion, write_table
@@ -244,3 +244,23 @@ def test_second_dacgo_edge_in_a_cycle_fails():
     wave["v(xdut.dacgo)"] = np.where(glitch, VDD - wave["v(xdut.dacgo)"], wave["v(xdut.dacgo)"])
     with pytest.raises(WaveformError):
         measure(wave, vin=0.0123, vdd=VDD)
+
+
+# ------------------------------------------------------------------------------
+# Code width
+# ------------------------------------------------------------------------------
+def test_code_width_counts_the_points_of_the_code():
+    codes = [132] * 7 + [133] * 17 + [134] * 7
+    assert code_width(codes, 133, 0.1) == pytest.approx(1.7)
+
+
+def test_code_width_of_a_narrow_code():
+    codes = [132] * 12 + [133] * 6 + [134] * 13
+    assert code_width(codes, 133, 0.1) == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("codes", [[133] * 10 + [134] * 5, [132] * 5 + [133] * 10,
+                                   [132, 133, -1, 134], [132, 133.5, 134], [132, 134]])
+def test_code_width_refuses_a_grid_it_cannot_read(codes):
+    with pytest.raises(ValueError):
+        code_width(codes, 133, 0.1)

@@ -18,7 +18,8 @@ comp_regeneration -- comparator decision time against input, and input noise
 * Parameters
 * ------------------------------------------------------------------------------
 * Written by the caller: common modes cm_low and cm_high, the thresholds
-* th_low and th_high found there, and the two input sizes v_lsb and v_small
+* th_low and th_high found there after a decision of 0, and the two input
+* sizes v_lsb and v_small
 .include $RUN/comp_regeneration.param
 .csparam cm_a       = {cm_low}
 .csparam cm_b       = {cm_high}
@@ -26,10 +27,18 @@ comp_regeneration -- comparator decision time against input, and input noise
 .csparam th_b       = {th_high}
 .csparam v_large    = {v_lsb}
 .csparam v_tiny     = {v_small}
-* Clock: reset, then one evaluation, cut short once valid has risen
+* Clock: a preset evaluation that decides 0, a reset as long as the slice's,
+* then the measured evaluation, cut short once valid has risen. The timing is
+* the comp_threshold body's. The integration runs take the first evaluation
+* with the preset off.
 .param t_rise       = 0.5n
+.param t_preset     = 5n
+.param t_gap        = 3n
 .param t_edge       = 100p
-.csparam t_stop     = {t_rise + 8n}
+.param t_start      = {t_rise + t_preset + t_gap}
+.csparam t_measure  = {t_start}
+.csparam t_stop     = {t_start + 8n}
+.csparam v_preset   = 50m
 .csparam t_step     = 10p
 .csparam t_int_stop = {t_rise + 5n}
 .csparam t_settled  = {t_rise}
@@ -48,16 +57,25 @@ vsupply  vdd_src  0        {vdd}
 rsupply  vdd_src  vdd      1
 rground  vss      0        1
 
-* Inputs through the CDAC's source impedance
-vinp_src  inp_src  0       {cm_high}
-rinp      inp_src  inp     1k
+* Common mode, measured input and preset, each set with alter; the preset
+* acts only while the window source is high, up to the preset's clk fall
+vcm_src     cm       0     {cm_high}
+vmeasure    measure  0     0
+vpreset     preset   0     0
+vwindow     window   0     pwl(0 1 {t_rise+t_preset} 1 {t_rise+t_preset+t_edge} 0)
+
+* Inputs through 100 ohm to the top plates, as in the comp_threshold body
+binp_src  inp_src  0       v = v(cm) + (v(measure) + v(preset)*v(window))/2
+rinp      inp_src  inp     100
 xtopp     inp      vss     sky130_fd_pr__cap_mim_m3_1  w={top_side}  l={top_side}
-vinn_src  inn_src  0       {cm_high}
-rinn      inn_src  inn     1k
+binn_src  inn_src  0       v = v(cm) - (v(measure) + v(preset)*v(window))/2
+rinn      inn_src  inn     100
 xtopn     inn      vss     sky130_fd_pr__cap_mim_m3_1  w={top_side}  l={top_side}
 
 * Clock: kit inverter standing in for the clock generator's buffer
-vclk_src  clk_src  0       pwl(0 {vdd} {t_rise} {vdd} {t_rise+t_edge} 0)
+vclk_src  clk_src  0       pwl(0 {vdd} {t_rise} {vdd} {t_rise+t_edge} 0
++                              {t_rise+t_preset} 0 {t_rise+t_preset+t_edge} {vdd}
++                              {t_start-t_edge} {vdd} {t_start} 0)
 rclk      clk_src  clk_in  100
 xclkbuf   clk_in   vss  vss  vdd  vdd  clk  sky130_fd_sc_hd__inv_4
 
@@ -97,9 +115,10 @@ hnz_n     nz_mid   0       vnz_dp  -1k
 * ------------------------------------------------------------------------------
 * Control
 * ------------------------------------------------------------------------------
-* Each decision starts from the operating point in reset, and the input is
-* moved with alter, which keeps the circuit and its mismatch as parsed. The
-* inputs are set about the threshold, on both sides.
+* Each measured decision follows a forced 0, as a SAR decision follows
+* another, and the input is moved with alter, which keeps the circuit and its
+* mismatch as parsed. The inputs are set about the threshold after a 0, on
+* both sides.
 .control
 set num_threads=1
 save clk valid xdut.rawp xdut.rawn xdut.dp xdut.dn vtn
@@ -130,15 +149,18 @@ foreach index 1 2 3 4
     set case = small_neg
     let value = -$tiny
   end
-  let vp = $cm + ($th + value)/2
-  let vn = $cm - ($th + value)/2
-  alter vinp_src dc = $&vp
-  alter vinn_src dc = $&vn
+  let vid = $th + value
+  alter vcm_src dc = $cm
+  alter vmeasure dc = $&vid
+  alter vpreset dc = -$&v_preset
+  delete all
+  stop when time > $&t_measure
+  tran $&t_step $&t_stop
   delete all
   stop when v(valid) > $&vhalf
-  tran $&t_step $&t_stop
-  meas tran t_clk   when v(clk)=$&vhalf rise=1
-  meas tran t_valid when v(valid)=$&vhalf rise=1
+  resume
+  meas tran t_clk   when v(clk)=$&vhalf rise=2
+  meas tran t_valid when v(valid)=$&vhalf rise=2
   let last = length(time) - 1
   let split = xdut.rawp[$&last] - xdut.rawn[$&last]
   let t_decide = t_valid - t_clk
@@ -161,10 +183,10 @@ foreach index 1 2
     let value = th_b
     set th = "$&value"
   end
-  let vp = $cm + ($th + $large)/2
-  let vn = $cm - ($th + $large)/2
-  alter vinp_src dc = $&vp
-  alter vinn_src dc = $&vn
+  let vid = $th + $large
+  alter vcm_src dc = $cm
+  alter vmeasure dc = $&vid
+  alter vpreset dc = 0
   delete all
   tran $&t_step $&t_int_stop
   meas tran vtn_v      find v(vtn) at=$&t_settled

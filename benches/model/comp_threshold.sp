@@ -1,6 +1,6 @@
-comp_threshold -- comparator decision threshold at two common modes by secant steps
+comp_threshold -- comparator threshold after a 0 and after a 1 at two common modes
 * ==============================================================================
-* comp_threshold.sp -- comparator threshold by secant steps
+* comp_threshold.sp -- comparator threshold after each decision, secant steps
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -15,11 +15,20 @@ comp_threshold -- comparator decision threshold at two common modes by secant st
 .include $RUN/comp_threshold.param
 .csparam cm_first    = {cm_a}
 .csparam cm_second   = {cm_b}
-* Clock: reset, then one evaluation, cut short once a raw node passes v_won
+* Clock: a preset evaluation after a short reset, a reset as long as the
+* slice's, then the measured evaluation, cut short once a raw node passes
+* v_won. The timing is the comp_offset bench's.
 .param t_rise        = 0.5n
+.param t_preset      = 5n
+.param t_gap         = 3n
 .param t_edge        = 100p
-.csparam t_stop      = {t_rise + 4n}
+.param t_start      = {t_rise + t_preset + t_gap}
+.csparam t_measure   = {t_start}
+.csparam t_read      = {t_rise + t_preset - 0.1n}
+.csparam t_stop      = {t_start + 4n}
 .csparam t_step      = 40p
+* Preset: beyond any threshold, so that it forces its decision
+.csparam v_preset    = 50m
 .csparam v_won       = {0.75*vdd}
 * Raw-node split up to which the response is taken as linear in the input
 .csparam v_lin       = 0.3
@@ -39,16 +48,25 @@ vsupply  vdd_src  0        {vdd}
 rsupply  vdd_src  vdd      1
 rground  vss      0        1
 
-* Inputs through the CDAC's source impedance
-vinp_src  inp_src  0       {cm_a}
-rinp      inp_src  inp     1k
+* Common mode, measured input and preset, each set with alter; the preset
+* acts only while the window source is high, up to the preset's clk fall
+vcm_src     cm       0     {cm_a}
+vmeasure    measure  0     0
+vpreset     preset   0     0
+vwindow     window   0     pwl(0 1 {t_rise+t_preset} 1 {t_rise+t_preset+t_edge} 0)
+
+* Inputs through 100 ohm to the top plates, as in the comp_offset bench
+binp_src  inp_src  0       v = v(cm) + (v(measure) + v(preset)*v(window))/2
+rinp      inp_src  inp     100
 xtopp     inp      vss     sky130_fd_pr__cap_mim_m3_1  w={top_side}  l={top_side}
-vinn_src  inn_src  0       {cm_a}
-rinn      inn_src  inn     1k
+binn_src  inn_src  0       v = v(cm) - (v(measure) + v(preset)*v(window))/2
+rinn      inn_src  inn     100
 xtopn     inn      vss     sky130_fd_pr__cap_mim_m3_1  w={top_side}  l={top_side}
 
 * Clock: kit inverter standing in for the clock generator's buffer
-vclk_src  clk_src  0       pwl(0 {vdd} {t_rise} {vdd} {t_rise+t_edge} 0)
+vclk_src  clk_src  0       pwl(0 {vdd} {t_rise} {vdd} {t_rise+t_edge} 0
++                              {t_rise+t_preset} 0 {t_rise+t_preset+t_edge} {vdd}
++                              {t_start-t_edge} {vdd} {t_start} 0)
 rclk      clk_src  clk_in  100
 xclkbuf   clk_in   vss  vss  vdd  vdd  clk  sky130_fd_sc_hd__inv_4
 
@@ -65,14 +83,15 @@ cload_valid  valid  vss  10f
 * ------------------------------------------------------------------------------
 * Control
 * ------------------------------------------------------------------------------
-* Every run starts from the operating point in reset, so no earlier decision
-* is held anywhere in the comparator, and the input is moved with alter,
-* which keeps the circuit and its mismatch as parsed. The raw-node split of
-* each run is written out, and the threshold is taken from those tables
-* afterwards. The steps here only steer the input towards it. Actions: 0
-* probe, 1 wide step towards the threshold, 2 narrow step, 3 secant of the
-* last two runs at the last instant both were linear, 4 narrow step unless
-* the last two runs already lie within step_close of each other.
+* A SAR decision always follows another, so every run forces a decision
+* first (after 0 or after 1) and measures the one that follows. The inputs
+* are moved with alter, which keeps the circuit and its mismatch as parsed.
+* The raw-node split of the measured evaluation of each run is written out
+* (zero before it), and each threshold is taken from those tables afterwards.
+* The steps here only steer the input towards it. Actions: 0 probe, 1 wide
+* step towards the threshold, 2 narrow step, 3 secant of the last two runs at
+* the last instant both were linear, 4 narrow step unless the last two runs
+* already lie within step_close of each other.
 .control
 set num_threads=1
 set wr_singlescale
@@ -85,92 +104,105 @@ let value = cm_first
 set cm_a = "$&value"
 let value = cm_second
 set cm_b = "$&value"
+let value = t_read
+set t_preset_read = "$&value"
 set seed = 0
 set run = 0
 foreach cm $cm_a $cm_b
-  set actions = ( 0 1 3 2 3 4 )
-  if $run gt 0
+  foreach after 0 1
     set actions = ( 0 2 3 2 )
-  end
-  foreach action $actions
-    set skip = 0
+    if $run eq 0
+      set actions = ( 0 1 3 2 3 4 )
+    end
+    let value = (2*$after - 1)*v_preset
+    set preset = "$&value"
+    foreach action $actions
+      set skip = 0
 
-    * Input
-    if $action eq 0
-      set v = $seed
-    end
-    if $action eq 1
-      let value = $v - $sign*step_wide
-      set v = "$&value"
-    end
-    if $action eq 2
-      let value = $v - $sign*step_narrow
-      set v = "$&value"
-    end
-    if $action eq 4
-      if abs($v - $v_old) lt step_close
-        set skip = 1
-      else
+      * Input
+      if $action eq 0
+        set v = $seed
+      end
+      if $action eq 1
+        let value = $v - $sign*step_wide
+        set v = "$&value"
+      end
+      if $action eq 2
         let value = $v - $sign*step_narrow
         set v = "$&value"
       end
-    end
-    if $action eq 3
-      let t_fit = min($t_lin, $t_lin_old)
-      let near = abs({$plot_old}.time - t_fit)
-      let y_old = mean({$plot_old}.vd*(near le vecmin(near)))/mean(near le vecmin(near))
-      let near = abs({$plot}.time - t_fit)
-      let y_new = mean({$plot}.vd*(near le vecmin(near)))/mean(near le vecmin(near))
-      let gain = (y_new - y_old)/($v - $v_old)
-      let value = $v - $sign*step_wide
-      if gain gt 0
-        let value = $v - y_new/gain
+      if $action eq 4
+        if abs($v - $v_old) lt step_close
+          set skip = 1
+        else
+          let value = $v - $sign*step_narrow
+          set v = "$&value"
+        end
       end
-      if value gt $v + 30m
-        let value = $v + 30m
+      if $action eq 3
+        let t_fit = min($t_lin, $t_lin_old)
+        let near = abs({$plot_old}.time - t_fit)
+        let y_old = mean({$plot_old}.vd*(near le vecmin(near)))/mean(near le vecmin(near))
+        let near = abs({$plot}.time - t_fit)
+        let y_new = mean({$plot}.vd*(near le vecmin(near)))/mean(near le vecmin(near))
+        let gain = (y_new - y_old)/($v - $v_old)
+        let value = $v - $sign*step_wide
+        if gain gt 0
+          let value = $v - y_new/gain
+        end
+        if value gt $v + 30m
+          let value = $v + 30m
+        end
+        if value lt $v - 30m
+          let value = $v - 30m
+        end
+        set v = "$&value"
+        set seed = "$&value"
       end
-      if value lt $v - 30m
-        let value = $v - 30m
-      end
-      set v = "$&value"
-      set seed = "$&value"
-    end
-    if $skip eq 0
-      let vp = $cm + $v/2
-      let vn = $cm - $v/2
-      alter vinp_src dc = $&vp
-      alter vinn_src dc = $&vn
+      if $skip eq 0
+        alter vcm_src dc = $cm
+        alter vmeasure dc = $v
+        alter vpreset dc = $preset
 
-      * Evaluation, stopped once a raw node has won
-      delete all
-      stop when v(xdut.rawp) > $&v_won
-      stop when v(xdut.rawn) > $&v_won
-      tran $&t_step $&t_stop
+        * Preset and reset, then the measured evaluation, stopped once a
+        * raw node has won
+        delete all
+        stop when time > $&t_measure
+        tran $&t_step $&t_stop
+        delete all
+        stop when v(xdut.rawp) > $&v_won
+        stop when v(xdut.rawn) > $&v_won
+        resume
 
-      * Record
-      let vd = xdut.rawp - xdut.rawn
-      let last = length(vd) - 1
-      let t_end = time[$&last]
-      let value = $run + 1
-      set run = "$&value"
-      wrdata $RUN/comp_threshold_{$run}.txt vd
-      echo "run{$run}_cm = $cm"
-      echo "run{$run}_vid = $v"
-      echo "run{$run}_end = $&t_end"
+        * Record
+        let near = abs(time - $t_preset_read)
+        let preset_split = mean((xdut.rawp - xdut.rawn)*(near le vecmin(near)))/mean(near le vecmin(near))
+        let vd = (xdut.rawp - xdut.rawn)*(time ge t_measure)
+        let last = length(vd) - 1
+        let t_end = time[$&last]
+        let value = $run + 1
+        set run = "$&value"
+        wrdata $RUN/comp_threshold_{$run}.txt vd
+        echo "run{$run}_cm = $cm"
+        echo "run{$run}_after = $after"
+        echo "run{$run}_preset_split = $&preset_split"
+        echo "run{$run}_vid = $v"
+        echo "run{$run}_end = $&t_end"
 
-      * Kept for the next step
-      let over = abs(vd) ge v_lin
-      let value = min(vecmin(time + (1 - over)), t_end)
-      if $run gt 1
-        set plot_old = $plot
-        set t_lin_old = $t_lin
-        set v_old = $v_last
+        * Kept for the next step
+        let over = abs(vd) ge v_lin
+        let value = min(vecmin(time + (1 - over)), t_end)
+        if $run gt 1
+          set plot_old = $plot
+          set t_lin_old = $t_lin
+          set v_old = $v_last
+        end
+        set plot = $curplot
+        set t_lin = "$&value"
+        set v_last = $v
+        let value = 2*(vd[$&last] gt 0) - 1
+        set sign = "$&value"
       end
-      set plot = $curplot
-      set t_lin = "$&value"
-      set v_last = $v
-      let value = 2*(vd[$&last] gt 0) - 1
-      set sign = "$&value"
     end
   end
 end

@@ -126,7 +126,7 @@ longer sweeps are make targets that write their tables under `build/`:
 
     make crossings       # every block and the slice at the crossed corners
     make timeout-table   # conversion time and resolution per timeout code
-    make offset-300      # comparator offset and drift over 300 seeds
+    make offset-300      # comparator offset, memory and drift over 300 seeds
     make slice-mismatch  # the slice at four inputs over ten seeds
     make model-records   # the model's ramp and long spectra, and the datasheet plots
 
