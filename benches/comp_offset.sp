@@ -23,20 +23,27 @@ comp_offset -- comparator offset and memory at both common modes by binary searc
 .param vid_one  = 0
 .param vpreset  = 50m
 * Clock: four evaluations after a short reset, preset 0, measured, preset 1,
-* measured. The window holds a decision 30 uV from the threshold at ss_cold,
-* and the reset between them is about as long as the slice's.
+* measured. A measured window holds a decision 30 uV from the threshold at
+* ss_cold, a preset window the 50 mV decision there (2.65 ns to valid), and
+* the reset between them is about as long as the slice's.
 .param t_first  = 0.5n
+.param t_preset = 3.5n
 .param t_eval   = 5n
 .param t_gap    = 3n
 .param t_edge   = 100p
-.param t_cycle  = {t_eval + t_gap}
-.csparam t_stop = {t_first + 3*t_cycle + t_eval}
-.csparam t_read = {t_first + t_eval - 50p}
-.csparam t_step = {t_cycle}
-* Input changes at the clk falls, while the comparator resets
-.param t_fall1  = {t_first + t_eval}
-.param t_fall2  = {t_fall1 + t_cycle}
-.param t_fall3  = {t_fall2 + t_cycle}
+.param t_fall1  = {t_first + t_preset}
+.param t_rise2  = {t_fall1 + t_gap}
+.param t_fall2  = {t_rise2 + t_eval}
+.param t_rise3  = {t_fall2 + t_gap}
+.param t_fall3  = {t_rise3 + t_preset}
+.param t_rise4  = {t_fall3 + t_gap}
+.param t_end    = {t_rise4 + t_eval}
+.csparam t_stop = {t_end}
+* outp and valid are read at the end of each window
+.csparam t_read1 = {t_fall1 - 50p}
+.csparam t_read2 = {t_fall2 - 50p}
+.csparam t_read3 = {t_fall3 - 50p}
+.csparam t_read4 = {t_end - 50p}
 * CDAC top plate, kit MIM side in um (about 1.4 pF)
 .param top_side = 26.5
 .csparam vhalf  = {vdd/2}
@@ -64,7 +71,10 @@ rinn      inn_src  inn     100
 xtopn     inn      vss     sky130_fd_pr__cap_mim_m3_1  w={top_side}  l={top_side}
 
 * Clock: kit inverter standing in for the clock generator's buffer
-vclk_src  clk_src  0       pulse({vdd} 0 {t_first} {t_edge} {t_edge} {t_eval} {t_cycle})
+vclk_src  clk_src  0       pwl(0 {vdd} {t_first} {vdd} {t_first+t_edge} 0
++                              {t_fall1} 0 {t_fall1+t_edge} {vdd} {t_rise2} {vdd} {t_rise2+t_edge} 0
++                              {t_fall2} 0 {t_fall2+t_edge} {vdd} {t_rise3} {vdd} {t_rise3+t_edge} 0
++                              {t_fall3} 0 {t_fall3+t_edge} {vdd} {t_rise4} {vdd} {t_rise4+t_edge} 0)
 rclk      clk_src  clk_in  100
 xclkbuf   clk_in   vss  vss  vdd  vdd  clk  sky130_fd_sc_hd__inv_4
 
@@ -122,16 +132,19 @@ repeat $&modes
     tran 20p $&t_stop
 
     * outp and valid at the end of each window, preset 0 first
-    let read = t_read
+    let reads = vector(4)
+    let reads[0] = t_read1
+    let reads[1] = t_read2
+    let reads[2] = t_read3
+    let reads[3] = t_read4
     let out = vector(4)
     let decided = vector(4)
     let window = 0
     repeat 4
-      let near = abs(time - read)
+      let near = abs(time - reads[window])
       let pick = near le vecmin(near)
       let out[window] = mean(v(outp)*pick)/mean(pick)
       let decided[window] = mean(v(valid)*pick)/mean(pick)
-      let read = read + t_step
       let window = window + 1
     end
     if (out[0] gt vhalf) or (out[2] lt vhalf)

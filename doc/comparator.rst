@@ -12,17 +12,18 @@ raw node and a valid detector made of two threshold inverters and an XOR
 reset, so that the pair is off and each input's charge depends on its own top
 plate alone; with a floating tail the drawn cell cut the slice's DAC steps
 short by about 1.4 % at ff_hot (design note on the drawn comparator in the slice).
-Two more NMOS in series (xclra on clk, xclrb on sb) hold outp low while clk
-is high and rawp has not risen, so that every evaluation starts from the 0
-state of the SR latch. A timeout that trips neither latch input then stores
-0, as one that trips both does, and a decision for outp releases the clear
-through sb before set rises (design note on the comparator's latch clear).
-The first latch buffers are P 0.5 um and N 1.15 um, which puts their trip
-lower than the valid detector's by a wider margin than before and drives sb
-against the clear's gate. The cell is drawn by ``layout/comparator.tcl``
-from the kit's device generators and measures 20.0 um by 37.9 um (757 um2),
-with 128 fF of wiring capacitance before the latch clear was added
-(``signoff run signoff/comparator.toml``).
+Two more NMOS in series (xclra on clk, xclrb on clrg) hold outp low while
+clk is high and rawp has not risen, so that every evaluation starts from the
+0 state of the SR latch. A timeout that trips neither latch input then
+stores 0, as one that trips both does (design note on the comparator's latch
+clear). clrg comes from an inverter on set (xcgp, xcgn), three stages from
+rawp, so that the clear's flip after a decision of 1 does not reach the raw
+nodes through a latch buffer (design note on the comparator's memory of the
+previous decision). The first latch buffers are P 0.5 um and N 1.15 um,
+which puts their trip lower than the valid detector's by a wide margin. The
+cell is drawn by ``layout/comparator.tcl`` from the kit's device generators
+and measures 25.1 um by 37.9 um (948 um2, ``signoff run
+signoff/comparator.toml``).
 
 1 Layout
 --------
@@ -33,9 +34,18 @@ pair. In every row the P devices face the N devices across a gate channel, and
 the supply taps run along the outer sides. The cell is mirrored about its
 vertical axis wherever the two halves of the comparator meet, with the p-side
 nets on the left: the cross-coupled PMOS and NMOS pairs, the raw resets, the
-latch buffers, the NOR halves and the threshold inverters. dp and dn reach the
-core on mirrored metal3 links, and rawp and rawn cross the core on metal3
-tracks of equal length.
+latch buffers and the threshold inverters. dp and dn reach the core on
+mirrored metal3 links, and rawp and rawn cross the core on metal3 tracks of
+equal length.
+
+The SR latch is not mirrored. Its two NOR halves, the clear and the clear's
+gate inverter sit together in the left part of the latch band, beyond the
+p-side buffers, with the clear above them, so that outp and outn, which flip
+as an evaluation after a decision of 1 starts, stay at least 5 um from every
+raw and d node. rst reaches the latch from the n-side buffers on a metal3
+track under the band; it moves only once a decision is made. Extracted,
+outp and outn couple at most 9 aF to either raw node, against 0.18 to 0.44
+fF when they crossed the core.
 
 Each row of the input pair holds four two-finger units of 7.5 um fingers,
 xinn and xinp alternating, in the opposite order in the lower row, so that
@@ -47,9 +57,7 @@ dn resets on shared ground columns, and reach the tail rail on metal3 links
 on either side of the clkb via. The delay line, the latch buffers and the NOR
 halves have a single gate contact each, on a poly strap across the channel.
 The reasons are given in the design note on the comparator's drawn wiring.
-The latch clear sits between the latch band and the clock row, left of the
-core, between the clk pin and the sb node that gate it. The picture is
-written by ``make plots``.
+The picture is written by ``make plots``.
 
 .. image:: layout_comparator.png
 
@@ -61,8 +69,8 @@ Net        Layer    Where
 ========== ======== ==================================================
 inp, inn   metal2   buses in the channel between the pair rows
 clk        metal2   left end of the clock row
-outp       metal3   track over the latch band's P row
-outn       metal3   track over the latch band's N row
+outp       metal3   track over the SR latch's P row, left of the buffers
+outn       metal3   track under the SR latch's N row, left of the buffers
 valid      metal2   XOR in the valid detector
 vdd, vss   metal2   rails at both edges of the cell
 rawp, rawn metal2   drain loops of the cross-coupled pairs
@@ -85,13 +93,14 @@ signoff/comparator.toml comp_cell --schematic`` on the schematic.
 ================ ======= ======= =======
 Netlist          ss_cold tt      ff_hot
 ================ ======= ======= =======
-Extracted (ns)   2.94    1.78    1.37
+Extracted (ns)   2.88    1.72    1.32
+Schematic (ns)   2.45    1.48    1.15
 ================ ======= ======= =======
 
-Without the latch clear the extracted cell took 2.87, 1.75 and 1.40 ns, and
-before the tail pins 2.93, 1.80 and 1.47 ns. With the clear the outn
-polarity is already at its level when the decision comes, so the slower
-polarity is outp's.
+With the clear's gate on sb and the latch mirrored across the band, the
+extracted cell took 2.94, 1.78 and 1.37 ns; sb then carried the clear's
+gate. With the clear the outn polarity is already at its level when the
+decision comes, so the slower polarity is outp's.
 
 The planted fault ``tests/faults/comparator_latch_load.patch`` draws a metal2
 plate on rawp alone, reached by a metal4 stub. It turns the 1 LSB decision at every corner, so the row

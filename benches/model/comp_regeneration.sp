@@ -32,7 +32,7 @@ comp_regeneration -- comparator decision time against input, and input noise
 * the comp_threshold body's. The integration runs take the first evaluation
 * with the preset off.
 .param t_rise       = 0.5n
-.param t_preset     = 5n
+.param t_preset     = 3.5n
 .param t_gap        = 3n
 .param t_edge       = 100p
 .param t_start      = {t_rise + t_preset + t_gap}

@@ -19,7 +19,7 @@ comp_threshold -- comparator threshold after a 0 and after a 1 at two common mod
 * slice's, then the measured evaluation, cut short once a raw node passes
 * v_won. The timing is the comp_offset bench's.
 .param t_rise        = 0.5n
-.param t_preset      = 5n
+.param t_preset      = 3.5n
 .param t_gap         = 3n
 .param t_edge        = 100p
 .param t_start      = {t_rise + t_preset + t_gap}
@@ -90,8 +90,14 @@ cload_valid  valid  vss  10f
 * (zero before it), and each threshold is taken from those tables afterwards.
 * The steps here only steer the input towards it. Actions: 0 probe, 1 wide
 * step towards the threshold, 2 narrow step, 3 secant of the last two runs at
-* the last instant both were linear, 4 narrow step unless the last two runs
-* already lie within step_close of each other.
+* the last instant both were linear.
+* Each search after a 0 starts from the last threshold found, which at the
+* other common mode can lie several millivolts away, so it takes a wide step
+* first. Each search after a 1 starts from the threshold after a 0, which
+* lies twice the memory away. Far from the threshold the secant can overshoot,
+* so a secant step that leaves the bracket of the runs made so far halves it
+* instead, and secant and narrow steps repeat, up to four times, until the
+* last two runs of a search decide opposite ways less than step_close apart.
 .control
 set num_threads=1
 set wr_singlescale
@@ -110,36 +116,31 @@ set seed = 0
 set run = 0
 foreach cm $cm_a $cm_b
   foreach after 0 1
-    set actions = ( 0 2 3 2 )
-    if $run eq 0
-      set actions = ( 0 1 3 2 3 4 )
+    set actions = ( 0 2 3 2 3 2 3 2 3 2 )
+    if $after eq 0
+      set actions = ( 0 1 3 2 3 2 3 2 3 2 )
     end
     let value = (2*$after - 1)*v_preset
     set preset = "$&value"
+    set group_runs = 0
+    set found = 0
+    set below = -40m
+    set above = 40m
     foreach action $actions
-      set skip = 0
 
       * Input
       if $action eq 0
         set v = $seed
       end
-      if $action eq 1
+      if ($action eq 1) and ($found eq 0)
         let value = $v - $sign*step_wide
         set v = "$&value"
       end
-      if $action eq 2
+      if ($action eq 2) and ($found eq 0)
         let value = $v - $sign*step_narrow
         set v = "$&value"
       end
-      if $action eq 4
-        if abs($v - $v_old) lt step_close
-          set skip = 1
-        else
-          let value = $v - $sign*step_narrow
-          set v = "$&value"
-        end
-      end
-      if $action eq 3
+      if ($action eq 3) and ($found eq 0)
         let t_fit = min($t_lin, $t_lin_old)
         let near = abs({$plot_old}.time - t_fit)
         let y_old = mean({$plot_old}.vd*(near le vecmin(near)))/mean(near le vecmin(near))
@@ -156,10 +157,13 @@ foreach cm $cm_a $cm_b
         if value lt $v - 30m
           let value = $v - 30m
         end
+        if (value ge $above) or (value le $below)
+          let value = ($below + $above)/2
+        end
         set v = "$&value"
         set seed = "$&value"
       end
-      if $skip eq 0
+      if $found eq 0
         alter vcm_src dc = $cm
         alter vmeasure dc = $v
         alter vpreset dc = $preset
@@ -201,7 +205,23 @@ foreach cm $cm_a $cm_b
         set t_lin = "$&value"
         set v_last = $v
         let value = 2*(vd[$&last] gt 0) - 1
+        if value gt 0
+          if $v lt $above
+            set above = $v
+          end
+        else
+          if $v gt $below
+            set below = $v
+          end
+        end
+        if $group_runs gt 0
+          if (value ne $sign) and (abs($v_last - $v_old) lt step_close)
+            set found = 1
+          end
+        end
         set sign = "$&value"
+        let value = $group_runs + 1
+        set group_runs = "$&value"
       end
     end
   end
