@@ -111,7 +111,7 @@ reads 4 ns.
 
 The table below compares the slice's comparator bench on the two netlists
 (``signoff sim signoff/ocoslice.toml comp_decision --corner C``, with and
-without ``--schematic``). The decision time runs from clk rise to valid rise
+without ``--schematic``, at commit c29b240). The decision time runs from clk rise to valid rise
 after a reset from the balanced state. The detector threshold comes from a
 replica in the bench and does not depend on the layout.
 
@@ -120,11 +120,11 @@ Figure                          ss_cold         tt              ff_hot
 ------------------------------- --------------- --------------- ---------------
 \                               schem.  layout  schem.  layout  schem.  layout
 =============================== ======= ======= ======= ======= ======= =======
-Decision time to valid (ns)     2.32    2.83    1.53    1.85    1.47    1.73
+Decision time to valid (ns)     2.33    2.83    1.53    1.85    1.47    1.73
 Metastable level (V)            0.853   0.868   0.944   0.953   1.041   1.041
 Detector threshold (V)          0.946   0.946   1.171   1.171   1.414   1.414
-Input capacitance, reset (fF)   51.7    58.5    47.0    53.8    42.9    49.7
-Reset time (ns)                 0.30    0.35    0.33    0.36    0.35    0.38
+Input capacitance, reset (fF)   51.7    58.5    47.0    53.7    42.9    49.7
+Reset time (ns)                 0.31    0.36    0.34    0.38    0.38    0.41
 =============================== ======= ======= ======= ======= ======= =======
 
 The detector threshold stays above the metastable level at every corner, by
@@ -134,23 +134,50 @@ The detector threshold stays above the metastable level at every corner, by
 at code 4 (self-timed clock generator datasheet). Before the tail pins the extracted cell's
 valid rose 2.99 ns after clk at ss_cold.
 
-4 Offset and drift
-------------------
+4 Offset, memory and drift
+--------------------------
 
-The slice's offset bench bisects the drawn cell's offset at the d7 and d0
-common modes, 0.3 V and 0.65 V, in one run, with the kit's mismatch models at
-tt (``benches/comp_offset.sp``). The table below gives the figures of the
-clean-clone ``.ci/run`` at commit 84983af (30 seeds) and of ``make
-offset-300`` (300 seeds).
+The slice's offset bench bisects the drawn cell's threshold at the d7 and
+d0 common modes, 0.3 V and 0.65 V, after a forced 0 and after a forced 1 in
+every step: a 50 mV preset decision, a 3 ns reset as in the slice, then the
+measured decision, with the inputs through 100 ohm to the CDAC's MIM
+(``benches/comp_offset.sp``). The offset is the mean of the two thresholds,
+the memory half their difference, positive when a decision of 1 raises the
+next threshold, and the drift the offset at 0.65 V less the one at 0.3 V.
+The table below gives the nominal cell at every corner and the kit's
+mismatch models at tt, from the clean-clone CI run at commit c29b240, and
+the 300 seeds of ``make offset-300`` at the same commit.
 
-============================= ========== ==========
-Figure                        30 seeds   300 seeds
-============================= ========== ==========
-Offset sigma at 0.3 V (mV)    2.74       2.59
-Offset sigma at 0.65 V (mV)   2.32       2.41
-Drift sigma (mV)              0.706      0.565
-Undecided search steps        0          0
-============================= ========== ==========
+================================= ============== ============== ==============
+Figure                            tt             ss_cold        ff_hot
+================================= ============== ============== ==============
+Offset, nominal, 0.3 / 0.65 V     -0.85 / -0.91  -0.53 / -0.50  -1.64 / -1.38
+(mV)
+Memory, nominal, 0.3 / 0.65 V     -0.06 / -0.06  -0.03 / 0.00   -0.09 / -0.06
+(mV)
+Offset sigma, 30 seeds, 0.3 /     2.62 / 2.39    -              -
+0.65 V (mV)
+Drift sigma, 30 seeds (mV)        0.588          -              -
+Memory, 30 seeds (mV)             -0.06 to 0.00  -              -
+Offset sigma, 300 seeds, 0.3 /    2.65 / 2.46    -              -
+0.65 V (mV)
+Drift sigma, 300 seeds (mV)       0.568          -              -
+Memory, 300 seeds (mV)            -0.09 to 0.00  -              -
+Undecided search steps            0              0              0
+================================= ============== ============== ==============
+
+The memory reads in steps of 0.029 mV, half the bisection's last bracket,
+and stays within the project's 0.2 mV row (design note on the comparator's
+memory of the previous decision). On the cell of commit 7a1fb0e, with the
+latch drawn across the core and the clear gated by sb, the same bench
+(``signoff sim signoff/ocoslice.toml comp_offset``) read a memory of 1.23 /
+0.88, 0.70 / 0.50 and 2.31 / 1.38 mV, and a nominal offset of +0.67 / +0.21
+mV at tt, a mean that the memory pulled up. The threshold after a 0, which
+no flip disturbs, moved from -0.56 to -0.79 mV at tt and 0.3 V. A run of the
+extracted netlist without rst's couplings to the raw nodes put 0.18 mV of
+that on rst's crossing under the band. A mismatch run's sigma depends on
+device sizes only, and the sigmas there were 2.92 / 2.55 mV: the added
+devices and the extracted netlist's new order give each seed other draws.
 
 The offsets hold the 3.2 mV design target and the specification's 4 mV. The
 drift misses its 0.4 mV target: the tail, held at ground in reset, reaches

@@ -117,7 +117,7 @@ generator are simulated from their extracted layouts and every other block
 from its schematic with estimated wire loads. Model means the error model of
 section 8, whose parameters come from block simulations at the same corner.
 Every figure comes from ``signoff run signoff/ocoslice.toml`` in the
-clean-clone CI run at commit 7de726b unless its table names another
+clean-clone CI run at commit c29b240 unless its table names another
 configuration of that run. A dash
 marks a corner at which the row is not judged, and bold figures miss their
 limit and stand on ``signoff/pending``.
@@ -134,15 +134,15 @@ Conversion time, sampling edge to done (ns) <= 70          extracted      39.6  
 Conversion time, stretch row (ns)           <= 50, stretch extracted      39.6        55.2    35.3
 Code error, typical corner alone (LSB)      <= 1           extracted      1           -       -
 Code error, every corner (LSB)              <= 1           extracted      1           1       1
-Power at 10 MS/s (uW)                       <= 400         extracted      382         -       -
-Model against transistors (LSB)             <= 1           model          1           1       1
+Power at 10 MS/s (uW)                       <= 400         extracted      380         -       -
+Model against transistors (LSB)             <= 1           model          0           1       1
 Sampler settling at mid-scale (LSB)         <= 0.5         extracted      0.000       0.009   0.000
-Comparator offset sigma, 0.3 / 0.65 V (mV)  <= 4           extracted      3.05 / 2.58 -       -
+Comparator offset sigma, 0.3 / 0.65 V (mV)  <= 4           extracted      2.62 / 2.39 -       -
 Comparator input noise, estimate (mV rms)   <= 0.8         schematic copy 0.110       0.082   0.158
-Linearity, share of 100 instances passing   >= 0.99        model          1.00        -       -
+Linearity, share of 100 instances passing   >= 0.99        model          1.00        1.00    1.00
 Attenuation alpha                           >= 0.84        model          0.9226      0.9306  0.9127
-SNDR, 1.0 Vpp near 4.9 MHz (dB)             >= 46          model          49.26       46.74   49.44
-SNDR, 1.0 Vpp near 39 MHz (dB)              >= 44, stretch model          48.17       36.13   49.31
+SNDR, 1.0 Vpp near 4.9 MHz (dB)             >= 46          model          49.35       46.74   49.56
+SNDR, 1.0 Vpp near 39 MHz (dB)              >= 44, stretch model          48.06       35.95   49.30
 Logic bench failures                        0              RTL and gates  0           -       -
 Logic bench codes checked                   >= 256         RTL and gates  256         -       -
 Reset test, unknown outputs                 0              RTL and gates  0           -       -
@@ -153,7 +153,9 @@ Flow clock period (ns)                      <= 8.75        constraints    7.00  
 =========================================== ============== ============== =========== ======= ======
 
 The logic and flow rows run once, in Icarus and in the flow's own slow and
-fast corners (SAR logic datasheet), and are filed under tt. The stretch rows
+fast corners (SAR logic datasheet), and are filed under tt. The
+specification's linearity row is judged at tt, and the project's row
+linearity_corners holds it at ss_cold and ff_hot. The stretch rows
 gate nothing. Conversion takes more than 50 ns at ss_cold, and at 39 MHz the
 sampler's tracking lag at ss_cold costs the SNDR. The model's code differs
 from the transistor code by at most 1 LSB at the 36 points.
@@ -168,20 +170,39 @@ are listed below.
 Figure                                    Limit   Netlist   tt          ss_cold ff_hot
 ========================================= ======= ========= =========== ======= ======
 Conversion time, margin row (ns)          <= 60   extracted -           55.2    -
-Power held to the earlier figure (uW)     <= 368  extracted **382**     -       -
+Power held to the earlier figure (uW)     <= 368  extracted **380**     -       -
 Input-referred full scale (Vpp)           >= 1.0  extracted 1.048       1.073   1.032
 CDAC settling left at a clk rise (LSB)    <= 0.5  extracted 0.076       0.045   0.069
 rdy edges at a late valid, least and most 1 and 1 extracted 1, 1        1, 1    1, 1
-Timeout through the loop, rdy edges       1       extracted 1           1       1
-Timeout, stored bit equal to the rule (0) 1       extracted 1           1       1
-Timeout, latch settled ahead of rdy (ns)  >= 0.2  extracted 0.51        3.62    0.69
-Comparator offset drift sigma (mV)        <= 0.4  extracted **0.788**   -       -
-Comparator offset sigma, target (mV)      <= 3.2  extracted 3.05 / 2.58 -       -
+Timeout through the loop, rdy edges       1       extracted 1           -       -
+Timeout, stored bit equal to the rule (0) 1       extracted 1           -       -
+Timeout, latch settled ahead of rdy (ns)  >= 0.2  extracted **0**       -       -
+Comparator offset drift sigma (mV)        <= 0.4  extracted **0.588**   -       -
+Comparator offset sigma, target (mV)      <= 3.2  extracted 2.62 / 2.39 -       -
 Offset search steps without a decision    0       extracted 0           -       -
+Comparator memory, nominal (mV)           +-0.2   extracted -0.06       -0.03   -0.09
+Comparator memory, 30 seeds (mV)          +-0.2   extracted -0.06       -       -
+Memory search steps without a decision    0       extracted 0           0       0
+DNL of code 133, 0.1 LSB grid (LSB)       +-0.5   extracted -           -       0.0
 Code error under mismatch, 3 seeds (LSB)  <= 3    extracted 1           -       -
-Model conversion time, one timeout (ns)   <= 70   model     40.9        57.8    36.5
+Model conversion time, one timeout (ns)   <= 70   model     40.9        57.7    36.3
 Routed netlist against the simulated one  0       routed    0           -       -
 ========================================= ======= ========= =========== ======= ======
+
+The comparator's memory is half the move of its threshold from a decision
+that follows a 0 to one that follows a 1, positive when a 1 raises it; the
+figure is the one of largest magnitude over both common modes. It is DNL at
+every transition decided after the other bit value, which the row on code
+133 measures on the slice. The timeout rows run at tt in this configuration
+and at ss, 125 C, 1.62 V in the crossings' (section 5.3). At tt the latch is
+not settled at rdy: the first search step that times out is a decision of 1
+whose outp the latch raises in the reset phase, after rdy (design note on
+the comparator's memory of the previous decision, section 6). The bench was
+also run outside CI at ss_cold and ff_hot on the same circuits (``signoff sim
+signoff/ocoslice.toml timeout_loop --corner ss_cold,ff_hot``). Both give one
+rdy. At ss_cold the stored bit is 0, but outp stands at 1.15 V when rdy
+rises. At ff_hot the latch settles 0.59 ns ahead of rdy and stores 1, the
+bit of the late decision, where the model's rule stores 0.
 
 5.3 Drawn cells and crossed corners
 ...................................
@@ -194,14 +215,14 @@ the same commit. Every configuration below ends in SIGNOFF PASS.
 ========================================= ======================= ======= ==== ======= ======
 Figure                                    Configuration           Limit   tt   ss_cold ff_hot
 ========================================= ======================= ======= ==== ======= ======
-Comparator, 1 LSB decision (ns)           signoff/comparator.toml <= 3.0  1.78 2.94    1.37
+Comparator, 1 LSB decision (ns)           signoff/comparator.toml <= 3.0  1.72 2.88    1.32
 Clock generator, bit cycle at code 4 (ns) signoff/clkgen.toml     <= 8.75 3.80 5.49    3.16
 ========================================= ======================= ======= ==== ======= ======
 
 At the crossings (``signoff/crossings.toml``, same run) the slice converts in
 56.6 ns at ss, 125 C, 1.62 V (67.8 ns before the loop was reworked) with no
 code error at -0.0013 and 0.495 V, and the timeout taken through the loop
-gives one rdy, stores 0 and has the latch settled 0.49 ns ahead of rdy. At
+gives one rdy, stores 0 and has the latch settled 0.98 ns ahead of rdy. At
 ff, 125 C, 1.62 V 0.495 V reads 1 LSB off, within the row. The
 crossed-corner datasheet holds the full sweep of an earlier commit.
 
@@ -219,9 +240,8 @@ its store. A bit cycle is the comparator's decision, valid to rdy, rdy to
 dacgo in the logic and the DAC wait. The table below gives this budget from
 the block runs of the model bench at each corner (``signoff run
 signoff/ocoslice.toml``, model bench, loop block runs at code 4, clean-clone
-CI run at commit 7de726b; ss, 125 C, 1.62 V from ``signoff sim
-signoff/crossings.toml model --corner ss_hot_low`` at commit 48c200f, whose
-circuits are those of 7de726b). The
+CI run at commit c29b240; ss, 125 C, 1.62 V from ``signoff sim
+signoff/crossings.toml model --corner ss_hot_low`` at the same commit). The
 logic's share is also given at the flow's own corners, ss_n40C_1v60 and
 ff_n40C_1v95 with the 5 % derate (``python3 flow/run.py``), where static
 timing reads about twice the transistor figure at ss_cold. The SDC states the
@@ -234,14 +254,14 @@ Delay (ns)                                        tt    ss_cold ff_hot ss_hot   
                                                                        low      slow, fast
 ================================================= ===== ======= ====== ======== =========
 samp_d to the first clk rise (start wait)         2.48  3.04    2.22   3.17
-clk rise to valid, 1 LSB at the d0 common mode    1.89  2.82    1.81   2.82
+clk rise to valid, 1 LSB at the d0 common mode    1.89  2.81    1.78   2.82
 valid to rdy                                      0.73  1.03    0.60   1.09
-rdy to dacgo                                      0.61  1.00    0.49   0.93     2.24, 0.70
+rdy to dacgo                                      0.61  1.01    0.49   0.93     2.24, 0.70
 dacgo to the next clk rise (DAC wait)             1.71  2.19    1.53   2.28
-Bit cycle, sum of the four above                  4.94  7.04    4.43   7.12
-Bit cycle, longest measured                       5.02  7.10    4.37   7.13
-Timeout at code 4                                 2.41  3.58    2.05   4.07
-Conversion, one decision timed out (model)        40.9  57.8    36.5   59.1
+Bit cycle, sum of the four above                  4.94  7.04    4.40   7.11
+Bit cycle, longest measured                       4.91  7.05    4.37   7.03
+Timeout at code 4                                 2.41  3.59    2.06   4.06
+Conversion, one decision timed out (model)        40.9  57.7    36.3   59.1
 Conversion, slice, worst of the inputs run        39.6  55.2    35.3   56.6
 ================================================= ===== ======= ====== ======== =========
 
@@ -355,9 +375,9 @@ typical corner is judged.
 ======= ================= ================ ===========
 Corner  Power, least (uW) Power, most (uW) Judged
 ======= ================= ================ ===========
-tt      358               382              yes, <= 400
-ss_cold 275               294              no
-ff_hot  521               557              no
+tt      356               380              yes, <= 400
+ss_cold 276               293              no
+ff_hot  525               560              no
 ======= ================= ================ ===========
 
 The faster loop leaves the energy of a conversion nearly as it was, but the
@@ -366,7 +386,8 @@ that follows a decision of 1, and outp carries fifteen gate inputs of the
 logic. That costs 11 to 31 uW at tt, depending on the code, and the project's
 row power_held, which holds the power at tt to the 368 uW of the slice before
 this rework, is missed and pending (design note on the comparator's latch
-clear).
+clear). The comparator's inverter on set and its latch drawn on one side
+took 2.8 uW off the worst input.
 
 8 Linearity and spectra
 -----------------------
@@ -376,7 +397,8 @@ sampler's held transfer, the bottom-plate step and one raise a decision, with
 each step the reference difference times a group's capacitance over all
 capacitance on its top plate. It adds the sampler's tracking lag tau(v)
 dv/dt from a transistor sine run, the feedthrough of a moving input into the
-held plates, the comparator's offset against common mode, kT/C and
+held plates, the comparator's offset against common mode and its memory of
+the previous decision, kT/C and
 comparator noise drawn from a fixed seed, the DAC settling left at each clk
 rise, and the timeout through the comparator's regeneration time constant.
 Every parameter comes from block simulations at the same corner and never
@@ -385,15 +407,31 @@ bench runs the capacitance, held-transfer and offset block runs and prints
 the model's code beside the transistor code. The largest difference over the
 twelve inputs and three corners is 1 LSB (row model_agreement).
 
-Linearity is judged over 100 instances, each a fixed seed of the kit's
-mismatch models at tt that sets the CDAC's units and the comparator's offsets
-at the d7 and d0 common modes, followed by a ramp of 64 hits a code through
-the model. The offset drift between the two common modes sets the DNL at the
-major transitions, and the MIM units matter less: their measured sigma is
-0.22 % a unit (design note on the model's front-end block runs, section 2).
-The DNL and INL over the 100 instances are plotted below, from ``make
-model-records`` at commit 457cd6d, where the largest DNL was 0.30 LSB and the
-largest INL 0.28 LSB, and every instance passed.
+Linearity is judged over 100 instances at each locked corner, each a fixed
+seed of the kit's mismatch models that sets the CDAC's units and the
+comparator's thresholds after a 0 and after a 1 at the d7 and d0 common
+modes, followed by a ramp of 64 hits a code through the model. Each decision
+in the model takes the threshold that follows the decision before it, and
+the first decision of a sample the one that follows the last bit of the
+sample before. The offset drift between the two common modes sets the DNL at
+the major transitions, and the MIM units matter less: their measured sigma
+is 0.22 % a unit (design note on the model's front-end block runs, section
+2). The table below gives the instances of the CI run.
+
+======= ======= ============= ============= ==========================
+Corner  Passing DNL max (LSB) INL max (LSB) Memory, 0.36 / 0.64 V (mV)
+======= ======= ============= ============= ==========================
+tt      100     0.283         0.263         -0.053 to -0.026 /
+                                            -0.041 to -0.017
+ss_cold 100     0.179         0.159         -0.036 to -0.013 /
+                                            -0.030 to -0.016
+ff_hot  100     0.458         0.454         -0.107 to -0.052 /
+                                            -0.073 to -0.043
+======= ======= ============= ============= ==========================
+
+The DNL and INL over the 100 instances at tt of an earlier cell are plotted
+below, from ``make model-records`` at commit 457cd6d, where the largest DNL
+was 0.30 LSB and the largest INL 0.28 LSB, and every instance passed.
 
 .. image:: plot_linearity.png
 
@@ -436,8 +474,9 @@ from the kit's device generators (``layout/comparator.tcl``,
 ``layout/clkgen.tcl``, ``make layout``). Each has its own configuration of
 kind analog, which holds the cell to zero DRC errors, an LVS match and its
 own row, and extracts the netlist that the slice simulates. The comparator
-measures 20.0 by 37.9 um, with its input pair in common centroid between
-dummy fingers and its two halves mirrored, and the clock generator 29.8 by
+measures 25.1 by 37.9 um, with its input pair in common centroid between
+dummy fingers, its two halves mirrored and its SR latch on one side, and the
+clock generator 29.8 by
 41.6 um (StrongArm comparator datasheet and self-timed clock generator
 datasheet, sections on layout). Their pictures are below (``make
 plots``). The sampler, the CDAC and the logic stay schematic with estimated
@@ -466,6 +505,7 @@ and fix. The notes are listed below by title.
 - The drawn comparator in the slice
 - Comparator offset set by the cross-coupled PMOS
 - Comparator: a timeout stored the previous decision
+- Comparator: memory of the previous decision
 - Comparator: drawn wiring slows the decision at ss_cold
 - Model: charge meters for the capacitance runs
 - Model: front-end block runs

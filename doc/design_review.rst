@@ -368,13 +368,21 @@ routed netlist and the timeout path. The table below holds its cases.
        holes are open and listed on ``signoff/pending``.
      - ``tests/test_conditions.py``; the timeout table regenerated (clock
        generator datasheet, section 2).
+   * - 35
+     - The latch clear's flip after a decision of 1 reached the raw nodes
+       through the latch outputs' tracks and sb: memory 2.3 mV, code 133
+       1.7 LSB wide at ff_hot.
+     - serious
+     - SR latch on one side; clear gated from set.
+     - Rows comparator_memory, _mismatch, code_width_133,
+       linearity_corners.
 
 5 Run times
 -----------
 
 The table below gives the wall time of each configuration's checks in one
 ``.ci/run`` on a clean clone with an empty HOME, on eight cores, at commit
-7de726b. The slice benches simulate the drawn comparator and clock generator
+c29b240. The slice benches simulate the drawn comparator and clock generator
 from their extracted layouts, and every slice run also makes the model's
 capacitance, held-transfer and offset block runs. The slice's configuration
 runs on every core, and the other three run beside it on two cores, one
@@ -383,28 +391,27 @@ after another.
 ================================= ===================================== ==========
 Configuration                     Checks                                Wall (s)
 ================================= ===================================== ==========
-signoff/clkgen.toml               DRC, LVS, extraction, bit cycle       about 200
-signoff/comparator.toml           DRC, LVS, decision row, fault         about 205
-signoff/crossings.toml            two slice runs at ss_hot_low, one at  561
+signoff/clkgen.toml               DRC, LVS, extraction, bit cycle       67
+signoff/comparator.toml           DRC, LVS, decision row, fault         150
+signoff/crossings.toml            two slice runs at ss_hot_low, one at  280
                                   ff_hot_low, race, timeout through
                                   the loop
-signoff/ocoslice.toml             rows (42 slice runs, 60 offset        1233
-                                  searches, 100 linearity instances,
-                                  the model at three corners, the
-                                  timeout through the loop at three,
-                                  the logic bench and the flow)
-signoff/ocoslice.toml             three planted faults                  146
+signoff/ocoslice.toml             rows (42 slice runs, 31 conversions   1285
+                                  on the code 133 grid, 66 offset and
+                                  memory searches, 300 linearity
+                                  instances, the model at three
+                                  corners, the timeout through the
+                                  loop at tt, the logic bench and the
+                                  flow)
+signoff/ocoslice.toml             three planted faults                  77
 ================================= ===================================== ==========
 
-That ``.ci/run`` took 1440 s of wall time (24 minutes), building the venv,
-the synthesized logic and both layouts included, and 8876 s of CPU time
-(148 minutes, user 8709 s and sys 167 s, from ``/usr/bin/time``). The same
-run at commit dc69778, with only the SDC's outp margin and the documents
-changed, took 1487 s of wall time and 9183 s of CPU time (153 minutes, user
-9011 s and sys 172 s), over the 150-minute bound. The timeout through the
-loop now runs in CI at tt and at ss, 125 C, 1.62 V only, the two corners
-where its latch settles latest, which saves about 5 minutes of CPU time; no
-``.ci/run`` was made after that change. The timeout through the loop costs about 2 to 5 minutes
-of one core a corner, most of it in the bisection that finds the comparator's
-threshold inside one ngspice process. The run at commit 457cd6d took
-1375 s and the one at commit 1b27cdb 1258 s.
+That ``.ci/run`` took 1391 s of wall time (23 minutes), building the venv,
+the synthesized logic and both layouts included, and 7164 s of CPU time
+(119 minutes, user 6968 s and sys 196 s, from ``/usr/bin/time``). The same
+run at commit 7a1fb0e, before the comparator's memory was mended, took 685 s
+and 4303 s of CPU time (72 minutes) on this machine, where the run of commit
+7de726b had taken 8876 s on an earlier one. The linearity instances at three
+corners cost about 31 minutes of CPU time, the offset and memory searches
+about 20 and the code 133 grid, one ngspice process of 31 conversions, about
+10 minutes of one core.

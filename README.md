@@ -27,7 +27,7 @@ inside the loop. This is one slice without digital calibration.
 The full results, with every row of the specification, its netlist and the
 run that made it, are in section 5 of the slice's datasheet, Ocoslice, 8-bit
 10 MS/s SAR ADC slice. The figures below come from `signoff run` of every
-configuration in `signoff/`, in the clean-clone CI run at commit 7de726b.
+configuration in `signoff/`, in the clean-clone CI run at commit c29b240.
 The slice rows come from `signoff run signoff/ocoslice.toml`, whose slice
 benches simulate the drawn comparator and clock generator from their
 extracted layouts and every other block from its schematic. Model figures
@@ -40,27 +40,29 @@ inputs run at that corner.
 |---|---|---|---|---|---|---|
 | Conversion time, sampling edge to done (ns) | 70, and 60 at ss_cold and ss_hot | core extracted | 39.6 | 55.2 | 35.3 | 56.6 |
 | Code error against the input-referred full scale (LSB) | 1 | core extracted | 1 | 1 | 1 | 0 |
-| Model code against transistor code (LSB) | 1 | model | 1 | 1 | 1 | |
-| Power at 10 MS/s, supply and references (uW) | 400 | core extracted | 382 | | | |
+| Model code against transistor code (LSB) | 1 | model | 0 | 1 | 1 | |
+| Power at 10 MS/s, supply and references (uW) | 400 | core extracted | 380 | | | |
 | Input-referred full scale (Vpp) | 1.0 min | core extracted | 1.048 | 1.073 | 1.032 | |
 | CDAC settling left at a clk rise (LSB) | 0.5 | core extracted | 0.076 | 0.045 | 0.069 | |
 | Sampler settling error at mid-scale (LSB) | 0.5 | schematic | 0.000 | 0.009 | 0.000 | |
-| Comparator offset sigma, 30 seeds, 0.3 / 0.65 V (mV) | 4 | extracted | 3.05 / 2.58 | | | |
-| Comparator offset drift sigma, 30 seeds (mV) | 0.4 | extracted | **0.788** | | | |
+| Comparator offset sigma, 30 seeds, 0.3 / 0.65 V (mV) | 4 | extracted | 2.62 / 2.39 | | | |
+| Comparator offset drift sigma, 30 seeds (mV) | 0.4 | extracted | **0.588** | | | |
+| Comparator memory of the previous decision, nominal (mV) | 0.2 | extracted | -0.06 | -0.03 | -0.09 | |
+| DNL of code 133, 31 conversions 0.1 LSB apart (LSB) | 0.5 | core extracted | | | 0.0 | |
 | Comparator input noise, estimate from .noise (mV rms) | 0.8 | schematic copy | 0.11 | 0.08 | 0.16 | |
 | Attenuation alpha | 0.84 min | model | 0.923 | 0.931 | 0.913 | |
-| SNDR, 1.0 Vpp near 4.9 MHz (dB) | 46 min | model | 49.3 | 46.7 | 49.4 | |
-| Linearity, share of 100 instances passing | 0.99 min | model | 1.00 | | | |
+| SNDR, 1.0 Vpp near 4.9 MHz (dB) | 46 min | model | 49.4 | 46.7 | 49.6 | |
+| Linearity, share of 100 instances passing | 0.99 min | model | 1.00 | 1.00 | 1.00 | |
 | Logic bench failures, codes, unknown outputs after reset | 0, 256, 0 | RTL and gates | 0, 256, 0 | | | |
 | Flow setup slack at the slow corner (ns) | 0 min | routed | 0.006 | | | |
 | Routed netlist against the simulated one, differences | 0 | routed | 0 | | | |
-| Timeout through the loop: rdy edges, stored bit, latch settled ahead of rdy (ns) | 1, 0, 0.2 min | core extracted | 1, 0, 0.51 | 1, 0, 3.62 | 1, 0, 0.69 | 1, 0, 0.49 |
+| Timeout through the loop: rdy edges, stored bit, latch settled ahead of rdy (ns) | 1, 0, 0.2 min | core extracted | 1, 0, **0** | | | 1, 0, 0.98 |
 | Code error under mismatch, 3 seeds (LSB) | 3 | core extracted | 1 | | | |
 
 Figures in bold miss their limit and stand on `signoff/pending` with their
 recorded attempts and best figures, as does the project's row power_held,
-which holds the power at tt to 368 uW and reads 382 uW. `signoff run
-signoff/ocoslice.toml` ends in SIGNOFF OPEN with only those two rows
+which holds the power at tt to 368 uW and reads 380 uW. `signoff run
+signoff/ocoslice.toml` ends in SIGNOFF OPEN with only those three rows
 failing, and the other three configurations end in SIGNOFF PASS. The
 comparator's and the clock generator's own configurations hold zero DRC
 errors in both decks and an LVS match. Every planted fault is caught: the
@@ -79,9 +81,22 @@ to the 0 state at the start of each evaluation, so that a timeout stores 0.
 The conversion at ss_cold went from 65.6 to 55.2 ns and at ss, 125 C,
 1.62 V from 67.8 to 56.6 ns.
 
+The comparator's threshold moves by at most 0.09 mV with the decision before
+it (nominal cell, every corner). Its SR
+latch, its clear and the clear's gate inverter on set sit together on one
+side of the cell, away from the raw and d nodes, so the clear's flip after
+a decision of 1 no longer moves the next threshold. With the latch drawn
+across the core the threshold moved by twice 1.2 mV at tt and twice 2.3 mV
+at ff_hot, and code 133 was 1.7 LSB wide at ff_hot (design note on the
+comparator's memory of the previous decision). The error model takes that
+memory from the comparator's mismatch runs at each corner, and linearity is
+judged at all three corners.
+
 The latch clear costs power at tt (design note on the comparator's latch
-clear), and a timeout whose latch is still moving can still meet rdy (design
-note on rdy from clkb). Power and offset are stated at the typical corner
+clear), and a timeout whose latch is still moving meets rdy: at tt the timeout
+bench's first timed-out step is a decision of 1 that the latch completes
+after rdy, and its row stands on `signoff/pending` (design notes on rdy from
+clkb and on the comparator's memory). Power and offset are stated at the typical corner
 only, as the specification asks. The slice has no feedback amplifier and no
 bias generator (references and the sampling pulse come from outside), so no
 stability or start-up row applies. This is one slice without digital

@@ -20,3 +20,7 @@ outp is held low while clk is high and rawp has not risen (sb high), by two seri
 ## 4 Cost
 
 The clear flips the latch at the start of every evaluation that follows a decision of 1, and outp carries the logic's fifteen gate inputs. At tt this costs 11 to 31 uW, depending on the code (slice at vin = 0.183 and -0.0013 V with and without the clear).
+
+## 5 Later
+
+The clear's second switch is now gated by an inverter on set, and the latch is drawn on one side of the cell, because the flip reached the raw nodes and made each decision depend on the one before (design note on the comparator's memory of the previous decision).

@@ -2,11 +2,11 @@
 
 ## 1 Seen
 
-The slice at ff_hot on transistors converted 31 DC inputs 0.1 LSB apart from 4.0 to 7.0 LSB above mid-scale (code_width bench, LSB 4.03 mV from the run's input-referred full scale). Code 133 (1000 0101) took 17 of them, a width of 1.7 LSB and a DNL of +0.7 LSB against the specification's 0.5 LSB.
+On the cell of commit 7a1fb0e, the slice at ff_hot on transistors converted 31 DC inputs 0.1 LSB apart from 4.0 to 7.0 LSB above mid-scale (`signoff sim signoff/ocoslice.toml code_width --corner ff_hot`, LSB 4.03 mV from the run's input-referred full scale). Code 133 (1000 0101) took 17 of them, a width of 1.7 LSB and a DNL of +0.7 LSB against the specification's 0.5 LSB.
 
-The comparator bench was made to force a decision of 0 or of 1 with a 50 mV preset ahead of each measured one, and to bisect the threshold after each (comp_offset bench). The threshold after a 1 stood above the one after a 0. Half the move, the memory, was 1.23 and 0.86 mV at 0.3 and 0.65 V common mode at tt, 0.70 and 0.50 mV at ss_cold and 2.31 and 1.39 mV at ff_hot, and 1.19 to 1.26 and 0.83 to 0.89 mV over 30 mismatch seeds at tt. Code 133 is entered by a d0 decided after a 0 and left by a d1 decided after a 1, so it widens by about twice the memory at the d0 common mode (2 x 1.39 mV at ff_hot, 0.69 LSB).
+The comparator bench was made to force a decision of 0 or of 1 with a 50 mV preset ahead of each measured one, and to bisect the threshold after each (`signoff sim signoff/ocoslice.toml comp_offset` on the same cell). The threshold after a 1 stood above the one after a 0. Half the move, the memory, was 1.23 and 0.86 mV at 0.3 and 0.65 V common mode at tt, 0.70 and 0.50 mV at ss_cold and 2.31 and 1.39 mV at ff_hot, and 1.19 to 1.26 and 0.83 to 0.89 mV over 30 mismatch seeds at tt. Code 133 is entered by a d0 decided after a 0 and left by a d1 decided after a 1, so it widens by about twice the memory at the d0 common mode (2 x 1.39 mV at ff_hot, 0.69 LSB).
 
-The comparator's schematic showed 0.04 mV at tt and 0.08 mV at ff_hot, and the extracted cell 1.22 mV at tt, so the layout carried most of it.
+A deck of the same scheme gave 0.04 mV at tt and 0.08 mV at ff_hot on the comparator's schematic, and 1.22 mV at tt on the extracted cell, so the layout carried most of it.
 
 ## 2 Cause
 
@@ -23,7 +23,7 @@ The latch clear flips the SR latch at the start of each evaluation that follows 
 
 ## 4 Results
 
-The memory is -0.06, -0.03 and -0.09 mV at 0.3 V and -0.06, 0.00 and -0.06 mV at 0.65 V at tt, ss_cold and ff_hot on the extracted cell, within the project's 0.2 mV row (comp_offset bench at 10 halvings of a 0.06 mV bracket). Code 133 takes 10 of the 31 inputs at ff_hot, a DNL of 0.0 LSB. The 1 LSB decision at ss_cold takes 2.88 ns (2.94 ns before), because sb no longer carries the clear's gate. The threshold after a 0 of the nominal cell moved from -0.53 to -0.79 mV at tt; 0.18 mV of that is rst's crossing, which couples 0.24 fF to rawn and 0.14 fF to rawp.
+The memory is -0.06, -0.03 and -0.09 mV at 0.3 V and -0.06, 0.00 and -0.06 mV at 0.65 V at tt, ss_cold and ff_hot on the extracted cell, and -0.09 to 0.00 mV over 300 seeds at tt, within the project's 0.2 mV row (clean-clone CI run at commit c29b240 and `make offset-300`; the bench reads in steps of 0.029 mV). Code 133 takes 10 of the 31 inputs at ff_hot, a DNL of 0.0 LSB, and every linearity instance passes at the three corners. The 1 LSB decision at ss_cold takes 2.88 ns (2.94 ns before), because sb no longer carries the clear's gate. The threshold after a 0 of the nominal cell moved from -0.56 to -0.79 mV at tt and 0.3 V, and a run of the extracted netlist without rst's couplings put 0.18 mV of that on rst's crossing, which couples 0.24 fF to rawn and 0.14 fF to rawp.
 
 ## 5 Failures on the way
 
