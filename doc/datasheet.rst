@@ -78,7 +78,8 @@ Port         Direction Function and level
 vinp, vinn   in        differential input, 0.9 V common mode, 1.0 Vpp full scale
 samp         in        sampling pulse, 0 / vdd, high 12.5 ns every 100 ns, tracks
                        while high
-dly2..dly0   in        static timeout code, 4 (100) in the benches, legal 5 to 7
+dly2..dly0   in        static timeout code, 4 (100) in the benches, legal 5 to 7 at
+                       the corners of section 6.1
 vrefp, vrefn in        references, 1.2 V and 0.6 V, decoupled inside the slice
 d7..d0       out       code, offset binary, valid from done to the next samp
 done         out       high from the last bit to the next samp
@@ -166,38 +167,42 @@ from the transistor code by at most 1 LSB at the 36 points.
 The project's own rows guard faults found on the way (design review). They
 are listed below.
 
-========================================= ======= ========= =========== ======= ======
-Figure                                    Limit   Netlist   tt          ss_cold ff_hot
-========================================= ======= ========= =========== ======= ======
-Conversion time, margin row (ns)          <= 60   extracted -           55.2    -
-Power held to the earlier figure (uW)     <= 368  extracted **380**     -       -
-Input-referred full scale (Vpp)           >= 1.0  extracted 1.048       1.073   1.032
-CDAC settling left at a clk rise (LSB)    <= 0.5  extracted 0.076       0.045   0.069
-rdy edges at a late valid, least and most 1 and 1 extracted 1, 1        1, 1    1, 1
-Timeout through the loop, rdy edges       1       extracted 1           -       -
-Timeout, stored bit equal to the rule (0) 1       extracted 1           -       -
-Timeout, latch settled ahead of rdy (ns)  >= 0.2  extracted **0**       -       -
-Comparator offset drift sigma (mV)        <= 0.4  extracted **0.588**   -       -
-Comparator offset sigma, target (mV)      <= 3.2  extracted 2.62 / 2.39 -       -
-Offset search steps without a decision    0       extracted 0           -       -
-Comparator memory, nominal (mV)           +-0.2   extracted -0.06       -0.03   -0.09
-Comparator memory, 30 seeds (mV)          +-0.2   extracted -0.06       -       -
-Memory search steps without a decision    0       extracted 0           0       0
-DNL of code 133, 0.1 LSB grid (LSB)       +-0.5   extracted -           -       0.0
-Code error under mismatch, 3 seeds (LSB)  <= 3    extracted 1           -       -
-Model conversion time, one timeout (ns)   <= 70   model     40.9        57.7    36.3
-Routed netlist against the simulated one  0       routed    0           -       -
-========================================= ======= ========= =========== ======= ======
+==================================================== ======= ========= =========== ======= ======
+Figure                                              Limit   Netlist   tt          ss_cold ff_hot
+==================================================== ======= ========= =========== ======= ======
+Conversion time, margin row (ns)                    <= 60   extracted -           55.2    -
+Power held to the earlier figure (uW)               <= 368  extracted **380**     -       -
+Input-referred full scale (Vpp)                     >= 1.0  extracted 1.048       1.073   1.032
+CDAC settling left at a clk rise (LSB)              <= 0.5  extracted 0.076       0.045   0.069
+rdy edges at a late valid, least and most           1 and 1 extracted 1, 1        1, 1    1, 1
+Timeout through the loop, rdy edges                 1       extracted 1           -       -
+Timeout, stored bit equal to the rule (0)           1       extracted 1           -       -
+Latch settled ahead of rdy, first timeout (ns)      >= 0.2  extracted **0**       -       -
+Comparator offset drift sigma (mV)                  <= 0.4  extracted **0.588**   -       -
+Comparator offset sigma, target (mV)                <= 3.2  extracted 2.62 / 2.39 -       -
+Offset search steps without a decision              0       extracted 0           -       -
+Comparator memory, nominal (mV)                     +-0.2   extracted -0.06       -0.03   -0.09
+Comparator memory, 30 seeds (mV)                    +-0.2   extracted -0.06       -       -
+Memory search steps without a decision              0       extracted 0           0       0
+DNL of code 133, 0.1 LSB grid (LSB)                 +-0.5   extracted -           -       0.0
+Code error under mismatch, 3 seeds (LSB)            <= 3    extracted 1           -       -
+Model conversion time, one timeout (ns)             <= 70   model     40.9        57.7    36.3
+Routed netlist against the simulated one            0       routed    0           -       -
+==================================================== ======= ========= =========== ======= ======
 
 The comparator's memory is half the move of its threshold from a decision
 that follows a 0 to one that follows a 1, positive when a 1 raises it; the
 figure is the one of largest magnitude over both common modes. It is DNL at
 every transition decided after the other bit value, which the row on code
 133 measures on the slice. The timeout rows run at tt in this configuration
-and at ss, 125 C, 1.62 V in the crossings' (section 5.3). At tt the latch is
-not settled at rdy: the first search step that times out is a decision of 1
-whose outp the latch raises in the reset phase, after rdy (design note on
-the comparator's memory of the previous decision, section 6). The bench was
+and at ss, 125 C, 1.62 V in the crossings' (section 5.3). The latch figure
+is read at the first search step that times out, and nearer the
+comparator's threshold outp still stands between its levels when rdy
+rises: 0.90 to 0.95 V at tt in the last steps of a 38-step search at code 5
+on the circuits of commit 7a1fb0e, where the first timed-out step read
+0.51 ns. At tt that first step is now a decision of 1 whose outp the latch
+raises in the reset phase, after rdy (design note on the comparator's memory
+of the previous decision, section 6). The bench was
 also run outside CI at ss_cold and ff_hot on the same circuits (``signoff sim
 signoff/ocoslice.toml timeout_loop --corner ss_cold,ff_hot``). Both give one
 rdy. At ss_cold the stored bit is 0, but outp stands at 1.15 V when rdy
@@ -222,7 +227,10 @@ Clock generator, bit cycle at code 4 (ns) signoff/clkgen.toml     <= 8.75 3.80 5
 At the crossings (``signoff/crossings.toml``, same run) the slice converts in
 56.6 ns at ss, 125 C, 1.62 V (67.8 ns before the loop was reworked) with no
 code error at -0.0013 and 0.495 V, and the timeout taken through the loop
-gives one rdy, stores 0 and has the latch settled 0.98 ns ahead of rdy. At
+gives one rdy, stores 0 and has the latch settled 0.98 ns ahead of rdy. That
+figure is read at the first search step that times out; nearer the
+comparator's threshold outp still stands between its levels when rdy rises
+(section 5.2). At
 ff, 125 C, 1.62 V 0.495 V reads 1 LSB off, within the row. The
 crossed-corner datasheet holds the full sweep of an earlier commit.
 
@@ -356,9 +364,19 @@ made to approach the timeout, taken over the twelve inputs at code 4, by 10 %
 at every corner. That time is 2.36 ns at tt, 3.54 ns at ss_cold, 2.04 ns at
 ff_hot and 3.37 ns at ss, 125 C, 1.62 V. Code 4 clears it by only 2.6, 1.8
 and 1.3 % at the three locked corners, where valid still ends those cycles
-and every function row holds, and by 21 % at the crossing. Code 5 is the
-shortest code that resolves a quarter LSB and clears it by 10 % everywhere
-(15 % or more), so the legal codes are 5 to 7. The benches and the rows of
+and every function row holds, and by 21 % at the crossing. At the four
+corners of these runs, code 5 is the shortest code that resolves a quarter
+LSB and clears that time by 10 % (15 % or more), so the legal codes there
+are 5 to 7.
+
+At sf, -40 C, 1.62 V, a skewed corner that the specification does not name
+and these runs leave out, a decision near a quarter LSB can stop a
+conversion at code 5, while at codes 6 and 7 the conversion finishes there
+(a loop run of the comparator, the clock generator and the logic on the
+circuits of commit 7a1fb0e, not repeated on the comparator of commit
+c29b240).
+
+The benches and the rows of
 this datasheet still run at code 4, and moving the pins to code 5 stands on
 ``signoff/pending``. It adds about 0.4 ns to a conversion whose first
 decision reaches the timeout and nothing to the others.

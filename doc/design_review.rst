@@ -376,6 +376,13 @@ routed netlist and the timeout path. The table below holds its cases.
      - SR latch on one side; clear gated from set.
      - Rows comparator_memory, _mismatch, code_width_133,
        linearity_corners.
+   * - 36
+     - The datasheet called code 5 safe everywhere and the latch settled
+       after every timeout, from four corners and one search step.
+     - moderate
+     - Claims narrowed to the runs; sf, -40 C, 1.62 V and the unsettled
+       steps stated.
+     - Datasheet, sections 5.2, 5.3 and 6.1.
 
 5 Run times
 -----------

@@ -56,7 +56,7 @@ inputs run at that corner.
 | Logic bench failures, codes, unknown outputs after reset | 0, 256, 0 | RTL and gates | 0, 256, 0 | | | |
 | Flow setup slack at the slow corner (ns) | 0 min | routed | 0.006 | | | |
 | Routed netlist against the simulated one, differences | 0 | routed | 0 | | | |
-| Timeout through the loop: rdy edges, stored bit, latch settled ahead of rdy (ns) | 1, 0, 0.2 min | core extracted | 1, 0, **0** | | | 1, 0, 0.98 |
+| Timeout through the loop: rdy edges, stored bit, latch settled ahead of rdy at the first search step that times out (ns) | 1, 0, 0.2 min | core extracted | 1, 0, **0** | | | 1, 0, 0.98 |
 | Code error under mismatch, 3 seeds (LSB) | 3 | core extracted | 1 | | | |
 
 Figures in bold miss their limit and stand on `signoff/pending` with their
@@ -112,7 +112,7 @@ ports are listed below.
 |---|---|---|
 | vinp, vinn | in | 0.9 V common mode, 1.0 Vpp differential full scale |
 | samp | in | 0 / vdd, high 12.5 ns every 100 ns; tracking while high |
-| dly2..dly0 | in | static timeout code, 4 (100) in the benches, legal 5 to 7 |
+| dly2..dly0 | in | static timeout code, 4 (100) in the benches, legal 5 to 7 at the corners of the datasheet's section 6.1 |
 | vrefp, vrefn | in | 1.2 V and 0.6 V |
 | d7..d0 | out | offset binary, d7 = 1 when vinp > vinn |
 | done | out | high from the last bit to the next samp |
