@@ -28,6 +28,7 @@ The memory is -0.06, -0.03 and -0.09 mV at 0.3 V and -0.06, 0.00 and -0.06 mV at
 ## 5 Failures on the way
 
 - The first layout kept the NOR halves mirrored and took the outputs across the cell below the valid detector, on metal4 risers 11 um long, with the inverter in the cell's empty upper left corner. The memory fell to -0.29 mV at ff_hot and 0.3 V, but the decision at ss_cold took 3.05 ns against the 3.0 ns row: outp carried 3.9 fF more wire, outn 2.8 fF and set, on its riser to the inverter, 2.0 fF.
+- The model's threshold deck, with a preset ahead of each run, stepped by secants from the last threshold found. At ff_hot, 7 of 200 instances in the CI run of commit a1305fe had thresholds 5 to 6 mV from the other common mode's, and the secant overshot until no two runs lay within 1.5 mV of the threshold. A secant step that leaves the bracket of the runs made so far now halves it, and secant and narrow steps repeat until the last two runs straddle the threshold; all 300 instances pass at commit c29b240.
 - The model's regeneration deck centred its small inputs on the mean threshold but decided from the operating point, whose threshold lies nearer the one after a 1; at tt its -50 uV input decided the wrong way. It now decides after a forced 0 about the threshold after a 0.
 
 ## 6 Left open
