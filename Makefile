@@ -15,7 +15,7 @@ export PATH   := $(abspath $(VENV))/bin:$(PATH)
 export TMPDIR ?= /tmp
 
 .PHONY: all sarlogic layout plots test convert logic flow signoff offset-300 slice-mismatch crossings \
-        timeout-table model-records clean
+        timeout-table model-records linearity-ff-hot clean
 
 all: sarlogic layout
 
@@ -97,10 +97,28 @@ offset-300: sarlogic layout
 	signoff sim signoff/ocoslice.toml comp_offset --corner tt --samples 300 --at vicm=0.65 \
 	    -j $(JOBS) --out $(BUILD)/offset-300 | tee $(BUILD)/offset-300.log
 
+# the model's d7 and d0 common modes at ff_hot (printed by the linearity bench)
+CM_D7_FF_HOT = 0.352
+CM_D0_FF_HOT = 0.624
+
 slice-mismatch: sarlogic layout
 	signoff sim signoff/ocoslice.toml slice --corner tt --samples 10 \
 	    --at vin=-0.387,-0.0013,0.0091,0.316 -j $(JOBS) --out $(BUILD)/slice-mismatch \
 	    | tee $(BUILD)/slice-mismatch.log
+
+# 300 linearity instances at ff_hot, and the bisection bench at the model's
+# d7 and d0 common modes there for the first 100 of their seeds, compared
+# seed by seed; table in build/linearity-ff-hot/table.rst
+linearity-ff-hot: sarlogic layout
+	rm -rf $(BUILD)/linearity-ff-hot
+	mkdir -p $(BUILD)/linearity-ff-hot
+	signoff sim sweeps/linearity.toml linearity --corner ff_hot --samples 300 -j $(JOBS) \
+	    --out $(BUILD)/linearity-ff-hot/linearity > $(BUILD)/linearity-ff-hot/sim.log 2>&1 || true
+	signoff sim sweeps/linearity.toml comp_offset --corner ff_hot --samples 100 \
+	    --at vicm=0.65 --at vcm7=$(CM_D7_FF_HOT) --at vcm0=$(CM_D0_FF_HOT) -j $(JOBS) \
+	    --out $(BUILD)/linearity-ff-hot/offset >> $(BUILD)/linearity-ff-hot/sim.log 2>&1 || true
+	$(PYTHON) scripts/drift_table.py sweeps/linearity.toml $(BUILD)/linearity-ff-hot \
+	    --output $(BUILD)/linearity-ff-hot/table.rst
 
 # ------------------------------------------------------------------------------
 # Model records, longer than CI

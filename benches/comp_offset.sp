@@ -15,8 +15,12 @@ comp_offset -- comparator offset and memory at both common modes by binary searc
 .param vicm     = 0.65
 .param vcm      = 0.65
 .csparam cm_row  = {vicm}
-.csparam cm_low  = 0.3
-.csparam cm_high = 0.65
+* The two searched modes; the linearity sweep sets the model's d7 and d0
+* common modes of a corner here
+.param vcm7     = 0.3
+.param vcm0     = 0.65
+.csparam cm_low  = {vcm7}
+.csparam cm_high = {vcm0}
 * Inputs of the two measured decisions, and the preset ahead of each, beyond
 * the search range so that it forces its decision whatever the offset
 .param vid_zero = 0

@@ -183,3 +183,15 @@ The offsets hold the 3.2 mV design target and the specification's 4 mV. The
 drift misses its 0.4 mV target: the tail, held at ground in reset, reaches
 the pair's turn-on level later at 0.65 V than at 0.3 V (design note on
 comparator offset drift). The row stays on ``signoff/pending``.
+
+The drift is larger at ff_hot. The same bench under mismatch there gives a
+drift sigma of 1.18 mV between 0.3 and 0.65 V and 0.88 mV between the
+model's d7 and d0 common modes, 0.352 and 0.624 V (30 seeds, ``signoff sim
+signoff/ocoslice.toml comp_offset --corner ff_hot --samples 30``, with
+``--at vcm7=0.352 --at vcm0=0.624`` for the second). The model's threshold
+runs of the linearity instances read 0.417, 0.234 and 0.817 mV at tt,
+ss_cold and ff_hot over 100 seeds, and 0.84 mV over 299 seeds at ff_hot.
+At ff_hot a 10 mV threshold step on one cross-coupled PMOS moves the offset
+by 3.43 mV at 0.3 V and 1.49 mV at 0.65 V (schematic), so their threshold
+mismatch sets the drift, and linearity fails there (slice datasheet, section
+8; design note on the comparator's offset drift at the fast corner).

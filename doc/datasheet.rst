@@ -119,7 +119,10 @@ from its schematic with estimated wire loads. Model means the error model of
 section 8, whose parameters come from block simulations at the same corner.
 Every figure comes from ``signoff run signoff/ocoslice.toml`` in the
 clean-clone CI run at commit c29b240 unless its table names another
-configuration of that run. A dash
+configuration of that run. The drift of the linearity instances, a row
+added later, comes from ``signoff sim signoff/ocoslice.toml linearity
+--corner tt,ss_cold --samples 100`` and from seeds 1 to 100 of ``make
+linearity-ff-hot``, on the same cells. A dash
 marks a corner at which the row is not judged, and bold figures miss their
 limit and stand on ``signoff/pending``.
 
@@ -156,7 +159,14 @@ Flow clock period (ns)                      <= 8.75        constraints    7.00  
 The logic and flow rows run once, in Icarus and in the flow's own slow and
 fast corners (SAR logic datasheet), and are filed under tt. The
 specification's linearity row is judged at tt, and the project's row
-linearity_corners holds it at ss_cold and ff_hot. The stretch rows
+linearity_corners holds it at ss_cold and ff_hot. Linearity fails at ff_hot.
+Over 300 instances there (``make linearity-ff-hot``, on the comparator of
+this run) 292 of 299 pass, 97.7 % against 99 %, with DNL 0.54 LSB at the
+99th percentile and 0.71 LSB at worst, and one instance gave no figure. The
+100 instances of the CI row, seeds 1 to 100, all pass. Every failing
+instance moves its comparator offset by more than 2 mV between the d7 and
+d0 common modes (section 8), and the item stands on ``signoff/pending``.
+The stretch rows
 gate nothing. Conversion takes more than 50 ns at ss_cold, and at 39 MHz the
 sampler's tracking lag at ss_cold costs the SNDR. The model's code differs
 from the transistor code by at most 1 LSB at the 36 points.
@@ -179,6 +189,7 @@ Timeout through the loop, rdy edges                 1       extracted 1         
 Timeout, stored bit equal to the rule (0)           1       extracted 1           -       -
 Latch settled ahead of rdy, first timeout (ns)      >= 0.2  extracted **0**       -       -
 Comparator offset drift sigma (mV)                  <= 0.4  extracted **0.588**   -       -
+Drift sigma, linearity instances (mV)               <= 0.6  model     0.417       0.234   **0.817**
 Comparator offset sigma, target (mV)                <= 3.2  extracted 2.62 / 2.39 -       -
 Offset search steps without a decision              0       extracted 0           -       -
 Comparator memory, nominal (mV)                     +-0.2   extracted -0.06       -0.03   -0.09
@@ -434,18 +445,39 @@ the first decision of a sample the one that follows the last bit of the
 sample before. The offset drift between the two common modes sets the DNL at
 the major transitions, and the MIM units matter less: their measured sigma
 is 0.22 % a unit (design note on the model's front-end block runs, section
-2). The table below gives the instances of the CI run.
+2). The table below gives the instances of the CI run, with the drift from
+the runs named in section 5. The drift is the
+offset at the d0 common mode less the one at the d7 common mode, whose
+values the model takes from the capacitance runs of each corner (0.346 and
+0.621 V at tt, 0.342 and 0.619 V at ss_cold, 0.352 and 0.624 V at ff_hot).
 
-======= ======= ============= ============= ==========================
-Corner  Passing DNL max (LSB) INL max (LSB) Memory, 0.36 / 0.64 V (mV)
-======= ======= ============= ============= ==========================
-tt      100     0.283         0.263         -0.053 to -0.026 /
-                                            -0.041 to -0.017
-ss_cold 100     0.179         0.159         -0.036 to -0.013 /
-                                            -0.030 to -0.016
-ff_hot  100     0.458         0.454         -0.107 to -0.052 /
-                                            -0.073 to -0.043
-======= ======= ============= ============= ==========================
+======= ======= ============= ============= ========== ==========================
+Corner  Passing DNL max (LSB) INL max (LSB) Drift      Memory, d7 / d0 (mV)
+                                            sigma (mV)
+======= ======= ============= ============= ========== ==========================
+tt      100     0.283         0.263         0.417      -0.053 to -0.026 /
+                                                       -0.041 to -0.017
+ss_cold 100     0.179         0.159         0.234      -0.036 to -0.013 /
+                                                       -0.030 to -0.016
+ff_hot  100     0.458         0.454         **0.817**  -0.107 to -0.052 /
+                                                       -0.073 to -0.043
+======= ======= ============= ============= ========== ==========================
+
+Linearity fails at ff_hot. DNL grows by about 0.24 LSB for each mV of drift
+there, and an instance whose drift passes about 2 mV misses 0.5 LSB at the
+major transitions. Seeds 1 to 100 hold none, but over 300 instances
+(``make linearity-ff-hot``) seven drift by 2.03 to 2.86 mV, and exactly
+those seven fail: 292 of 299 pass, with a drift sigma of 0.84 mV. The
+comparator's bisection bench agrees with the model's threshold runs seed by
+seed. At the model's common modes of ff_hot, over seeds 1 to 30, the
+offsets differ by at most 0.09 mV and the drifts by at most 0.03 mV, and
+the bisection's drift sigma is 0.88 mV; between 0.3 and 0.65 V it is 1.18
+mV (``signoff sim signoff/ocoslice.toml comp_offset --corner ff_hot
+--samples 30``). At tt the bisection gives 0.588 mV between 0.3 and 0.65 V
+(section 5.2); at ss_cold it was not run on this cell. The cross-coupled
+PMOS threshold mismatch sets the drift, and a weaker integrating tail halves
+it but needs a strong tail gated by clk to hold the power row (design note
+on the comparator's offset drift at the fast corner).
 
 The DNL and INL over the 100 instances at tt of an earlier cell are plotted
 below, from ``make model-records`` at commit 457cd6d, where the largest DNL
@@ -519,6 +551,7 @@ and fix. The notes are listed below by title.
 - clkgen: drawn wiring slows both delay lines
 - Comparator at exact balance
 - Comparator offset drift between the d7 and d0 common modes
+- Comparator offset drift at the fast corner
 - comp_decision: the extracted comparator decides at its balanced point
 - The drawn comparator in the slice
 - Comparator offset set by the cross-coupled PMOS

@@ -383,6 +383,13 @@ routed netlist and the timeout path. The table below holds its cases.
      - Claims narrowed to the runs; sf, -40 C, 1.62 V and the unsettled
        steps stated.
      - Datasheet, sections 5.2, 5.3 and 6.1.
+   * - 37
+     - Offset drift of 0.84 mV sigma at ff_hot failed 7 of 299 linearity
+       instances there; CI's 100 seeds passed by the draw.
+     - serious
+     - Open: a weaker integrating tail halves it but the ungated strong
+       tail broke the power row.
+     - Row linearity_drift, pending; make linearity-ff-hot.
 
 5 Run times
 -----------
@@ -422,3 +429,12 @@ and 4303 s of CPU time (72 minutes) on this machine, where the run of commit
 corners cost about 31 minutes of CPU time, the offset and memory searches
 about 20 and the code 133 grid, one ngspice process of 31 conversions, about
 10 minutes of one core.
+
+The clean-clone run at commit 9c50ae4 (branch drift-ff-hot-runs, the
+same circuits and benches as main), whose simulations are those of
+c29b240 with one more row read from the same linearity runs, took 2216 s of
+wall time and 11628 s of CPU time (194 minutes, user 11390 s and sys
+239 s) on eight cores of this machine in a later session. Every configuration ran about
+1.5 times longer there (the slice's rows 2021 s against 1285 s, the
+crossings' 440 s against 280 s), and CI's CPU time there is over its
+150-minute budget.

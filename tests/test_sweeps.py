@@ -18,7 +18,8 @@ CORNERS = {"ss": {}, "ss_hot_low": {}, "tt": {}}
 # Configurations
 # ------------------------------------------------------------------------------
 def test_every_configuration_takes_the_blocks_from_one_file():
-    for path in ("signoff/ocoslice.toml", "signoff/crossings.toml", "sweeps/crossings.toml", "sweeps/timeout.toml"):
+    for path in ("signoff/ocoslice.toml", "signoff/crossings.toml", "sweeps/crossings.toml", "sweeps/timeout.toml",
+                 "sweeps/linearity.toml"):
         config = tomllib.loads((ROOT / path).read_text())
         included = config.get("include", [])
         assert "signoff/parts/blocks.toml" in ([included] if isinstance(included, str) else included), path

@@ -53,6 +53,8 @@ inputs run at that corner.
 | Attenuation alpha | 0.84 min | model | 0.923 | 0.931 | 0.913 | |
 | SNDR, 1.0 Vpp near 4.9 MHz (dB) | 46 min | model | 49.4 | 46.7 | 49.6 | |
 | Linearity, share of 100 instances passing | 0.99 min | model | 1.00 | 1.00 | 1.00 | |
+| Linearity at ff_hot, share of 300 instances passing (`make linearity-ff-hot`) | 0.99 min | model | | | **0.977** | |
+| Comparator offset drift sigma, 100 linearity instances (mV) | 0.6 | model | 0.417 | 0.234 | **0.817** | |
 | Logic bench failures, codes, unknown outputs after reset | 0, 256, 0 | RTL and gates | 0, 256, 0 | | | |
 | Flow setup slack at the slow corner (ns) | 0 min | routed | 0.006 | | | |
 | Routed netlist against the simulated one, differences | 0 | routed | 0 | | | |
@@ -61,9 +63,19 @@ inputs run at that corner.
 
 Figures in bold miss their limit and stand on `signoff/pending` with their
 recorded attempts and best figures, as does the project's row power_held,
-which holds the power at tt to 368 uW and reads 380 uW. `signoff run
-signoff/ocoslice.toml` ends in SIGNOFF OPEN with only those three rows
-failing, and the other three configurations end in SIGNOFF PASS. The
+which holds the power at tt to 368 uW and reads 380 uW. The drift row and
+the ff_hot linearity figure come from later runs on the same cells (the
+datasheet, sections 5 and 8). `signoff run signoff/ocoslice.toml` ends in
+SIGNOFF OPEN with only those four rows failing, and the other three
+configurations end in SIGNOFF PASS.
+
+Linearity fails at ff_hot: 292 of 299 instances pass there against 99 of
+100, and every failing one moves the comparator's offset by more than 2 mV
+between the d7 and d0 common modes. The 100 instances that CI runs at each
+corner pass. The drift comes from the cross-coupled PMOS threshold mismatch.
+A weaker integrating tail halved it on the drawn cell but, with its larger
+strong tail, drew 411 to 428 uW at tt, so it was not kept (design note on
+the comparator's offset drift at the fast corner). The
 comparator's and the clock generator's own configurations hold zero DRC
 errors in both decks and an LVS match. Every planted fault is caught: the
 comparator's latch-node load, the sampler's clock phase, the sampler's
@@ -142,6 +154,7 @@ longer sweeps are make targets that write their tables under `build/`:
     make crossings       # every block and the slice at the crossed corners
     make timeout-table   # conversion time and resolution per timeout code
     make offset-300      # comparator offset, memory and drift over 300 seeds
+    make linearity-ff-hot  # 300 linearity instances at ff_hot, drift of two benches seed by seed
     make slice-mismatch  # the slice at four inputs over ten seeds
     make model-records   # the model's ramp and long spectra, and the datasheet plots
 
